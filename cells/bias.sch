@@ -98,11 +98,11 @@ C {lab_pin.sym} 1420.0 520.0 0 0 {name=l54 sig_type=std_logic lab=VN}
 C {lab_pin.sym} 1460.0 550.0 0 0 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460.0 520.0 0 0 {name=l56 sig_type=std_logic lab=VSS}
 T {quarter of MN1, holds ST low once the core runs} 1360 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1960 520 0 0 {name=RCM1 model=rppd w=0.5u l=12u b=45 m=1 body=VSS spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1960 520 0 0 {name=RCM1 model=rppd w=0.5u l=12u b=11 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 1960.0 490.0 0 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960.0 550.0 0 0 {name=l58 sig_type=std_logic lab=VCM}
-T {upper half, 300 kohm, 2 uA from VDD} 1880 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2480 520 0 0 {name=RCM2 model=rppd w=0.5u l=12u b=45 m=1 body=VSS spiceprefix=X}
+T {upper half, 75 kohm: 0.23 us with the decoupling, and the CMFB load moves VCM under 2 mV} 1880 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2480 520 0 0 {name=RCM2 model=rppd w=0.5u l=12u b=11 m=1 body=VSS spiceprefix=X}
 C {lab_pin.sym} 2480.0 490.0 0 0 {name=l59 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2480.0 550.0 0 0 {name=l60 sig_type=std_logic lab=VSS}
 T {lower half, same unit} 2400 580 0 0 0.2 0.2 {}

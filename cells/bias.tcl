@@ -28,8 +28,8 @@ nmos MS1 VP ST VN VSS 1u 1u 1 "injects from VP into VN while ST is high"
 nmos MS3 ST VN VSS VSS 1u 2u 1 "quarter of MN1, holds ST low once the core runs"
 
 # VCM divider
-rppd RCM1 VDD VCM VSS 0.5u 12u 45 "upper half, 300 kohm, 2 uA from VDD"
-rppd RCM2 VCM VSS VSS 0.5u 12u 45 "lower half, same unit"
+rppd RCM1 VDD VCM VSS 0.5u 12u 11 "upper half, 75 kohm: 0.23 us with the decoupling, and the CMFB load moves VCM under 2 mV"
+rppd RCM2 VCM VSS VSS 0.5u 12u 11 "lower half, same unit"
 mim CCM1 VCM VSS 45u 45u "3 pF decoupling against CMFB charge"
 mim CCM2 VCM VSS 45u 45u "3 pF decoupling"
 
