@@ -43,7 +43,7 @@ clean:
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .PHONY: rtl synth
-rtl: build/rtl/sar_ctrl.vvp build/rtl/search_offset.vvp build/rtl/search_supply.vvp
+rtl: build/rtl/sar_ctrl.vvp build/rtl/search.vvp
 synth: build/synth/sar_ctrl.spice
 
 # d_cosim loads this image through Icarus's libvvp.
@@ -58,22 +58,43 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv scripts/synth.tcl
 build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v scripts/logic_spice.tcl
 	tclsh scripts/logic_spice.tcl $< $(STDCELL_SPICE) $@
 
-# Testbench sequencers for the threshold searches
-build/rtl/search_offset.vvp: rtl/sar_ctrl.sv benches/search.sv
+# Testbench sequencer of the offset search
+build/rtl/search.vvp: rtl/sar_ctrl.sv benches/search.sv
 	@mkdir -p $(@D)
-	iverilog -g2012 -s search -P search.RIPPLE=0 -o $@ $^
-
-build/rtl/search_supply.vvp: rtl/sar_ctrl.sv benches/search.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -s search -P search.RIPPLE=1 -o $@ $^
+	iverilog -g2012 -s search -o $@ $^
 
 # ---------------------------------------------------------------------------
 # Demonstration and tests
 # ---------------------------------------------------------------------------
-.PHONY: demo test check-schematics
+.PHONY: demo test check-schematics robustness
 demo: all
 	signoff sim signoff/orochargesar.toml demo --corner tt --out build/demo
 	@tclsh scripts/code_error.tcl --table build/demo/spec/demo/tt/run.log
+
+# 32 static inputs at every corner, outside CI: stop count, codes and errors
+robustness: all
+	signoff sim signoff/orochargesar.toml adc_robust --corner tt,ss_cold,ff_hot \
+	  --at set=1,2,3,4 --out build/robustness
+	tclsh scripts/robustness.tcl build/robustness > build/robustness/summary.txt
+	@cat build/robustness/summary.txt
+
+# Block benches at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_hot_low,ss_cold_high,ss_cold_passives_bcs,ff_hot_passives_wcs
+CROSSING_BENCHES := ota_gain ota_loop bias_start comparator int_step adc_soa
+.PHONY: crossings static-sample offset-corners
+crossings: all
+	signoff sim records/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --out build/crossings/ranges
+	signoff sim records/records.toml $(CROSSING_BENCHES) --corner ff_hot_low \
+	  --at vcm_in=0.65 --out build/crossings/ff_hot_low
+
+# adc_static on one fixed-seed mismatch sample, outside CI
+static-sample: all
+	signoff sim records/records.toml adc_static --corner tt --samples 1 --out build/static_sample
+
+# The offset's 30 samples at the extreme corners, outside CI
+offset-corners: all
+	signoff sim signoff/orochargesar.toml adc_offset --corner ss_cold,ff_hot --out build/offset_corners
 
 # The committed schematics must be what their tables write today.
 check-schematics: $(CELLS:%=build/schematics/%.sch)

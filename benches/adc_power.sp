@@ -6,11 +6,13 @@
 .param period = 333.333n
 .param vcm_in = 0.6
 .param vin = 0.1
+.param tstop = {26.6*period}
+.param settled_at = {16*period}
 
 vinp inp_src 0 {vcm_in+vin/2}
 vinn inn_src 0 {vcm_in-vin/2}
 
-vvdd vdd_src 0 pwl(0 0 50n {vdd})
+vvdd vdd_src 0 {vdd}
 
 .include converter.inc
 .include sequencer_cells.inc
@@ -26,15 +28,12 @@ vvdd vdd_src 0 pwl(0 0 50n {vdd})
 * The second conversion, cycle 0 to cycle 11, is a whole 4 us period of
 * steady operation after the first has settled the bias and the CMFB.
 .save i(vvdd) i(vvref) v(vdd_src) v(vref_src) v(code)
-* A 5 ns largest step: with 10 ns, ngspice stopped at 8.0 us (a CLK edge)
-* with 'timestep too small, trouble with node vdd'; see doc/failures.rst 1.6.
-.tran 1n {27*period} 0 5n uic
 
 .meas tran window_s param='12*period'
 .meas tran charge_vdd integ i(vvdd) from={14*period} to={26*period}
 .meas tran charge_vref integ i(vvref) from={14*period} to={26*period}
 .meas tran supply_v find v(vdd_src) at={20*period}
 .meas tran reference_v find v(vref_src) at={20*period}
-.meas tran code_1 find v(code) at={14*period}
-.meas tran code_2 find v(code) at={26*period}
+.meas tran code_1 find v(code) at={13.5*period}
+.meas tran code_2 find v(code) at={25.5*period}
 .end

@@ -8,15 +8,17 @@
 .param period = 333.333n
 .param vcm_in = 0.6
 .param vin = 0.2
+.param tstop = {14*period}
+.param settled_at = {13*period}
 
-vvdd vdd_src 0 pwl(0 0 50n {vdd})
+vvdd vdd_src 0 {vdd}
 vinp inp_src 0 {vcm_in+vin/2}
 vinn inn_src 0 {vcm_in-vin/2}
 
 .include converter.inc
 .include sequencer_icarus.inc
 
+.option acct
 .save v(code)
-.tran 1n {14*period} 0 10n uic
 .meas tran code_1 find v(code) at={14*period}
 .end

@@ -1,21 +1,17 @@
 // ---------------------------------------------------------------------------
-// search.sv  testbench sequencer: threshold search around sar_ctrl
+// search.sv  testbench sequencer: bit-7 threshold search around sar_ctrl
 // ---------------------------------------------------------------------------
-// Runs in d_cosim beside the converter and sets the bench's input word. Nine
-// short trials come first: each runs cycles 0 to 3 and is cut by a reset as
-// cycle 4 begins, once bit 7 is captured. Trials 1 to 8 search the bit-7
-// threshold over +-30 mV in 0.234375 mV steps and trial 9 repeats trial 1.
-// Whole conversions follow at the threshold. With RIPPLE set, the next one is
-// at the threshold plus half an LSB (ten steps) and six more repeat it, each
-// with one ripple case selected.
-//
-// Trial k starts cycle 0 at 2 + 5 (k - 1) periods; the first whole
-// conversion starts cycle 0 at 47 periods and each further one 12 later.
+// Runs in d_cosim beside the converter and sets the bench's input word,
+// vin = (word - 512) LSB/32. The first conversion, at word 512 (0 V), gives
+// the code c and so places the last decision's threshold within one LSB of
+// (127.5 - c) LSB. Four short trials then halve a bracket of +-2 LSB around
+// that point, and a fifth repeats the first trial's input. Each trial runs
+// cycles 0 to 3 and is cut by a reset as cycle 4 begins, once bit 7 is
+// captured. The first conversion starts cycle 0 at 2 periods and trial k at
+// 9 + 5 k periods.
 `timescale 1ns / 1ps
 
-module search #(
-    parameter int RIPPLE = 0
-) (
+module search (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       comp,
@@ -29,76 +25,89 @@ module search #(
     output logic       deliver,
     output logic       done,
     output logic [7:0] data,
-    output logic [7:0] word,
-    output logic       centre,
-    output logic [5:0] ripple,
+    output logic [9:0] word,
+    output logic [9:0] result,
     output logic       first,
-    output logic       again
+    output logic       again,
+    output logic       edge_hit
 );
 
+    localparam int ZERO   = 512;
+    localparam int HALF   = 64;
+    localparam int TRIALS = 4;
+
     logic       restart_n;
-    logic [3:0] trial;
-    logic [2:0] position;
-    logic [7:0] threshold;
-    logic [3:0] finished;
+    logic [2:0] trial;
+    logic [9:0] low;
+    logic [9:0] high;
+    logic [9:0] start;
+    logic [3:0] ones;
+    int         centre;
 
     sar_ctrl ctrl (
         .clk, .rst_n(rst_n && restart_n), .comp, .track, .sample, .keep, .conv, .hold,
         .pre, .share, .deliver, .done, .data
     );
 
-    // Trials
-    // As cycle 4 begins, bit 7 sits in the code register; the reset holds the
-    // sequencer in its track state for half a period and cycle 0 follows.
+    // Threshold of the last decision from the first code, in word units
+    always_comb begin
+        centre = ZERO + 16 * (255 - 2 * int'(data));
+        if (centre < HALF) centre = HALF;
+        if (centre > 1023 - HALF) centre = 1023 - HALF;
+    end
+
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             restart_n <= 1'b1;
-            trial     <= 4'd0;
-            position  <= 3'd7;
-            word      <= 8'b1000_0000;
-            threshold <= 8'd0;
+            trial     <= 3'd0;
+            word      <= 10'(ZERO);
+            result    <= 10'(ZERO);
+            low       <= 10'd0;
+            high      <= 10'd0;
+            start     <= 10'd0;
+            ones      <= 4'd0;
             first     <= 1'b0;
             again     <= 1'b0;
-        end else if (trial < 4'd9 && ctrl.cycle == 4'd3) begin
+            edge_hit  <= 1'b0;
+        end else if (trial == 3'd0 && ctrl.cycle == 4'd11 && done) begin
+            // First conversion finished, code valid
+            trial    <= 3'd1;
+            low      <= 10'(centre - HALF);
+            high     <= 10'(centre + HALF);
+            word     <= 10'(centre);
+            start    <= 10'(centre);
+            edge_hit <= centre == HALF || centre == 1023 - HALF;
+        end else if (trial != 3'd0 && trial <= 3'(TRIALS + 1) && ctrl.cycle == 4'd3) begin
+            // Bit 7 captured: cut the trial
             restart_n <= 1'b0;
-            trial     <= trial + 4'd1;
-            if (trial == 4'd0)
+            trial     <= trial + 3'd1;
+            if (trial == 3'd1)
                 first <= ctrl.bits[7];
-            if (trial < 4'd8) begin
-                if (ctrl.bits[7])
-                    word[position] <= 1'b0;
-                if (position != 3'd0) begin
-                    word[position - 3'd1] <= 1'b1;
-                    position <= position - 3'd1;
+            if (trial <= 3'(TRIALS)) begin
+                ones <= ones + 4'(ctrl.bits[7]);
+                if (ctrl.bits[7]) begin
+                    high <= word;
+                    word <= 10'((int'(low) + int'(word)) / 2);
                 end else begin
-                    threshold <= ctrl.bits[7] ? {word[7:1], 1'b0} : word;
-                    word      <= 8'b1000_0000;
+                    low  <= word;
+                    word <= 10'((int'(word) + int'(high)) / 2);
+                end
+                if (trial == 3'(TRIALS)) begin
+                    result   <= ctrl.bits[7] ? 10'((int'(low) + int'(word)) / 2)
+                                             : 10'((int'(word) + int'(high)) / 2);
+                    word     <= start;
+                    edge_hit <= edge_hit || ones + 4'(ctrl.bits[7]) == 4'd0
+                                         || ones + 4'(ctrl.bits[7]) == 4'(TRIALS);
                 end
             end else begin
                 again <= ctrl.bits[7];
-                word  <= threshold;
             end
         end
     end
 
+    // The reset lasts half a period, except after the repeat
     always @(negedge clk)
-        restart_n <= 1'b1;
-
-    // Whole conversions
-    always @(posedge done or negedge rst_n) begin
-        if (!rst_n) begin
-            finished <= 4'd0;
-            centre   <= 1'b0;
-            ripple   <= 6'd0;
-        end else begin
-            finished <= finished + 4'd1;
-            if (RIPPLE != 0 && finished == 4'd0)
-                centre <= 1'b1;
-            else if (RIPPLE != 0 && finished >= 4'd1 && finished <= 4'd6)
-                ripple <= 6'd1 << (finished - 4'd1);
-            else
-                ripple <= 6'd0;
-        end
-    end
+        if (trial <= 3'(TRIALS + 1))
+            restart_n <= 1'b1;
 
 endmodule
