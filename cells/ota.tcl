@@ -41,22 +41,20 @@ pmos MP3   ON   gpn  foldn VDD 20u 0.5u 2  "PMOS cascode, IB, small gate for a f
 pmos MP4   OP   gpp  foldp VDD 20u 0.5u 2  "PMOS cascode, IB, small gate for a fast booster"
 nmos MN3   ON   gcn  sinkn VSS 20u 0.5u 2  "NMOS cascode, IB, small gate for a fast booster"
 nmos MN4   OP   gcp  sinkp VSS 20u 0.5u 2  "NMOS cascode, IB, small gate for a fast booster"
-nmos MN1   sinkn vbn VSS  VSS 20u  2u   2  "fixed sink, IB/2, long for mirror accuracy"
-nmos MN2   sinkp vbn VSS  VSS 20u  2u   2  "fixed sink, IB/2, long for mirror accuracy"
-nmos MC1   sinkn vc  VSS  VSS 20u  2u   2  "CMFB sink, IB/2"
-nmos MC2   sinkp vc  VSS  VSS 20u  2u   2  "CMFB sink, IB/2"
+nmos MC1   sinkn vc  VSS  VSS 40u  2u   4  "CMFB sink, all of IB, which halves the output common-mode error"
+nmos MC2   sinkp vc  VSS  VSS 40u  2u   4  "CMFB sink, all of IB"
 
 # ---------------------------------------------------------------------------
 # NMOS cascode boosters
 # ---------------------------------------------------------------------------
 # The kit's NMOS reaches gm/gds of only 25 to 40 at these currents, so both
 # cascodes are gain-boosted to keep 60 dB with the outputs 0.3 V from VDD/2.
-pmos MAN5  tan  vbp  VDD  VDD 10u  1u   1  "booster tail, IB/4"
+pmos MAN5  tan  vbp  VDD  VDD 20u  1u   2  "booster tail, IB/2, puts the booster doublet above the loop crossover"
 pmos MAN1  gcn  sinkn tan VDD 5u   0.5u 1  "booster input, sense"
 pmos MAN2  dan  vrn  tan  VDD 5u   0.5u 1  "booster input, reference"
 nmos MAN3  dan  dan  VSS  VSS 10u  2u   1  "booster mirror"
 nmos MAN4  gcn  dan  VSS  VSS 10u  2u   1  "booster mirror"
-pmos MAP5  tap  vbp  VDD  VDD 10u  1u   1  "booster tail, IB/4"
+pmos MAP5  tap  vbp  VDD  VDD 20u  1u   2  "booster tail, IB/2, as MAN5"
 pmos MAP1  gcp  sinkp tap VDD 5u   0.5u 1  "booster input, sense"
 pmos MAP2  dap  vrn  tap  VDD 5u   0.5u 1  "booster input, reference"
 nmos MAP3  dap  dap  VSS  VSS 10u  2u   1  "booster mirror"
@@ -71,18 +69,28 @@ nmos MFR   VDD  xcp  lsr  VSS 0.3u 0.5u 1  "reference level shift, 0.44 to 0.58 
 nmos MFRI  lsr  vbn  VSS  VSS 10u  2u   1  "shift sink, IB/4"
 nmos MFN   VDD  foldn lsn VSS 0.3u 0.5u 1  "sense level shift, copy of MFR"
 nmos MFNI  lsn  vbn  VSS  VSS 10u  2u   1  "shift sink"
-pmos MBN5  tbn  vbp  VDD  VDD 10u  1u   1  "booster tail, IB/4"
+pmos MBN5  tbn  vbp  VDD  VDD 20u  1u   2  "booster tail, IB/2, as MAN5"
 pmos MBN1  gpn  lsn  tbn  VDD 5u   0.5u 1  "booster input, sense"
 pmos MBN2  dbn  lsr  tbn  VDD 5u   0.5u 1  "booster input, reference"
 nmos MBN3  dbn  dbn  VSS  VSS 10u  2u   1  "booster mirror"
 nmos MBN4  gpn  dbn  VSS  VSS 10u  2u   1  "booster mirror"
 nmos MFP   VDD  foldp lsp VSS 0.3u 0.5u 1  "sense level shift, copy of MFR"
 nmos MFPI  lsp  vbn  VSS  VSS 10u  2u   1  "shift sink"
-pmos MBP5  tbp  vbp  VDD  VDD 10u  1u   1  "booster tail, IB/4"
+pmos MBP5  tbp  vbp  VDD  VDD 20u  1u   2  "booster tail, IB/2, as MAN5"
 pmos MBP1  gpp  lsp  tbp  VDD 5u   0.5u 1  "booster input, sense"
 pmos MBP2  dbp  lsr  tbp  VDD 5u   0.5u 1  "booster input, reference"
 nmos MBP3  dbp  dbp  VSS  VSS 10u  2u   1  "booster mirror"
 nmos MBP4  gpp  dbp  VSS  VSS 10u  2u   1  "booster mirror"
+
+# ---------------------------------------------------------------------------
+# Output compensation
+# ---------------------------------------------------------------------------
+# A differential load slows the loop below the boosters' doublet, which
+# otherwise sits at the crossover with the feedback factor near 1 (P1 and
+# autozero). It loads the differential mode only, so the CMFB loop keeps its
+# speed. The two units face opposite ways to keep the outputs balanced.
+mim  CC1   OP   ON   7u 7u  "75 fF, 300 fF of differential load per side with CC2"
+mim  CC2   ON   OP   7u 7u  "75 fF, bottom plate on the other output"
 
 # ---------------------------------------------------------------------------
 # Switched-capacitor CMFB
