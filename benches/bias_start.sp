@@ -34,7 +34,8 @@ xload2   load_work load_work 0 0  sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p 
 .ic v(x2.vn)=0.35
 
 .save i(vsense1) i(vsense2) i(vwork) i(vrefb) v(work_source) v(refb_source)
-.save v(vcm_work) v(vx_work)
+.save v(vcm_work) v(vx_work) v(x1.st)
+.save @n.x1.xms1.nsg13_lv_nmos[ids] @n.x1.xms2.nsg13_lv_pmos[ids]
 
 .control
 set num_threads=1
@@ -63,7 +64,28 @@ if ib_work < 1e-6
   let start_us = 1e6
 end
 
+* Final state of the ramped copy
+* The ramped copy must end where the forced one sits, with its start-up
+* branch off. MS1 injects into the core while ST is high, and MS2 is the weak
+* pull-up on ST, which keeps drawing a few nanoamperes.
+meas tran ib_ramp     avg i(vsense1)     from=35u to=40u
+meas tran st_level    avg v(x1.st)       from=35u to=40u
+meas tran inject_a    avg @n.x1.xms1.nsg13_lv_nmos[ids] from=35u to=40u
+meas tran pullup_a    avg @n.x1.xms2.nsg13_lv_pmos[ids] from=35u to=40u
+let final_ratio = ib_ramp/ib_work
+let startup_na  = 1e9*abs(inject_a)
+let pullup_na   = 1e9*abs(pullup_a)
+if ib_work < 1e-6
+  let final_ratio = 0
+end
+let final_error_pct = 100*abs(final_ratio - 1)
+
 echo "start_us = $&start_us"
+echo "final_ratio = $&final_ratio"
+echo "final_error_pct = $&final_error_pct"
+echo "startup_na = $&startup_na"
+echo "pullup_na = $&pullup_na"
+echo "st_v = $&st_level"
 echo "ib_ua = $&ib_ua"
 echo "vcm = $&vcm"
 echo "vx = $&vx"

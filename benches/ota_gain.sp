@@ -7,23 +7,16 @@
 .option reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-17
 
 * ---------------------------------------------------------------------------
-* Supplies, bias and common-mode reference
+* Supplies and bias
 * ---------------------------------------------------------------------------
-vdd  vdd 0 {vdd}
-vss  vss 0 0
-vref vref 0 {vref}
+vdd   vdd  0 {vdd}
+vss   vss  0 0
+vref  vref 0 {vref}
 
-* Bench reference current into a kit PMOS mirror, so IB has a real output
-iref  ibd  0   10u
-xpmd  ibd  ibd vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpmo  ib   ibd vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-
-* VCM as the bias block makes it, a decoupled rppd divider
-xrcm1 vdd  vcm  vss rppd w=0.5u l=40u b=0 m=1
-xrcm2 vcm  vss  vss rppd w=0.5u l=40u b=0 m=1
-xccm  vcm  vss  cap_cmim w=30u l=30u m=1
-
-vvx  vx 0 {vref/3}
+xbias vdd vss vref ib vcm vx bias
+xwvcm vcm vss cparasitic c=20f
+xwvx  vx  vss cparasitic c=20f
+xwib  ib  vss cparasitic c=10f
 
 * ---------------------------------------------------------------------------
 * Clocks, 3 MHz with 3 ns non-overlap and 1 ns edges, starting in phase 1
@@ -35,44 +28,34 @@ vp2b p2b 0 pulse({vdd} 0 168.667n 1n 1n 161.667n 333.333n)
 
 * Autozero until the middle of phase 2 of period 6, X released 5 ns later.
 * The CMFB starts from the operating point and settles during autozero.
-* Both bench switches are turned off with their gates 0.3 V beyond the rails,
-* so that their leakage does not move the held gates while levels are sampled.
-vaz  az  0 pwl(0 {vdd} 2.25n {vdd} 2.2517u {vdd} 2.2527u -0.3)
-vazb azb 0 pwl(0 0 2.25n 0 2.2517u 0 2.2527u {vdd+0.3})
-vxr  xr  0 pwl(0 {vdd} 2.2567u {vdd} 2.2577u -0.3)
+vaz  az  0 pwl(0 {vdd} 2.2517u {vdd} 2.2527u 0)
+vazb azb 0 pwl(0 0 2.2517u 0 2.2527u {vdd})
+vxr  xr  0 pwl(0 {vdd} 2.2567u {vdd} 2.2577u 0)
+vxrb xrb 0 pwl(0 0 2.2567u 0 2.2577u {vdd})
 
 x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b ota
 
 * ---------------------------------------------------------------------------
 * Integrator network and loads
 * ---------------------------------------------------------------------------
-xcip1 xp op cap_cmim w=14.1u l=14.1u m=1
-xcip2 xp op cap_cmim w=14.1u l=14.1u m=1
-xcin1 xn on cap_cmim w=14.1u l=14.1u m=1
-xcin2 xn on cap_cmim w=14.1u l=14.1u m=1
-xcop  gn xp cap_cmim w=14.1u l=14.1u m=1
-xcon  gp xn cap_cmim w=14.1u l=14.1u m=1
-xcdp  xp dp cap_cmim w=14.1u l=14.1u m=1
-xcdn  xn dn cap_cmim w=14.1u l=14.1u m=1
+* Cint sits on the outputs as after the flip, and C2 and C4 stay on X, so
+* each packet is a step on their far plates.
+xcaps xp xn op on gn gp r1 dp r3 dn xp xn vx vss capnet
+rr1   r1 vx 1e9
+rr3   r3 vx 1e9
 
 xccp  op vss cap_cmim w=3.6u l=3.6u m=1
 xccn  on vss cap_cmim w=3.6u l=3.6u m=1
 xwop  op vss cparasitic c=20f
 xwon  on vss cparasitic c=20f
-xwxp  xp vss cparasitic c=10f
-xwxn  xn vss cparasitic c=10f
-xwgp  gp vss cparasitic c=3f
-xwgn  gn vss cparasitic c=3f
 
 * ---------------------------------------------------------------------------
 * Autozero and X reset switches
 * ---------------------------------------------------------------------------
-xazpn gp az  on vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xazpp gp azb on vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaznn gn az  op vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xaznp gn azb op vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrxp  xp xr  vx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrxn  xn xr  vx vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazp  gn op az azb vdd vss swgate
+xazn  gp on az azb vdd vss swgate
+xrstp xp vx xr xrb vss swnmos
+xrstn xn vx xr xrb vss swnmos
 
 * ---------------------------------------------------------------------------
 * Charge packets
