@@ -23,7 +23,7 @@ abq    [q] [q_d] bridge_in
 actrl  [clk_d rst_d q_d]
 +      [track_d sample_d keep_d conv_d hold_d pre_d share_d deliver_d done_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d
 +       w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d
-+       first_d again_d edge_d]
++       first_d again_d near_d edge_d]
 +      search_icarus
 .model search_icarus d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/search.vvp"]
 alev   [track_d sample_d keep_d conv_d hold_d pre_d share_d deliver_d]
@@ -32,9 +32,9 @@ alev   [track_d sample_d keep_d conv_d hold_d pre_d share_d deliver_d]
 
 * Readout and input word, bench instruments only
 aread  [d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d w9_d w8_d w7_d w6_d w5_d w4_d w3_d w2_d w1_d w0_d
-+       r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d first_d again_d edge_d]
++       r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d first_d again_d near_d edge_d]
 +      [d7 d6 d5 d4 d3 d2 d1 d0 w9 w8 w7 w6 w5 w4 w3 w2 w1 w0
-+       r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 first again edge] bridge_unit
++       r9 r8 r7 r6 r5 r4 r3 r2 r1 r0 first again near edge] bridge_unit
 .model bridge_unit dac_bridge out_low=0 out_high=1 t_rise=1n t_fall=1n
 bword  vin_word 0 v = step*(512*v(w9) + 256*v(w8) + 128*v(w7) + 64*v(w6) + 32*v(w5)
 +      + 16*v(w4) + 8*v(w3) + 4*v(w2) + 2*v(w1) + v(w0) - 512)
@@ -46,7 +46,7 @@ binn   inn_src 0 v = vcm_in - v(vin_word)/2
 * ---------------------------------------------------------------------------
 * Measures
 * ---------------------------------------------------------------------------
-.save v(inp_src) v(inn_src) v(xadc.outp) v(xadc.outn) v(threshold) v(first) v(again) v(edge)
+.save v(inp_src) v(inn_src) v(xadc.outp) v(xadc.outn) v(threshold) v(first) v(again) v(near) v(edge)
 + v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)
 
 * First conversion: cycle 0 at 2 periods, bit 7 decided at 5, bit 0 at 12
@@ -78,11 +78,13 @@ binn   inn_src 0 v = vcm_in - v(vin_word)/2
 .meas tran threshold_v find v(threshold) at={38.4*period}
 .meas tran first_decision find v(first) at={38.4*period}
 .meas tran repeat_decision find v(again) at={38.4*period}
+.meas tran repeat_near find v(near) at={38.4*period}
 .meas tran bracket_edge find v(edge) at={38.4*period}
 .meas tran offset_bit7_mv param='1000*threshold_v'
 .meas tran repeat_differs param='abs((first_decision > 0.5) - (repeat_decision > 0.5))'
 
-* A repeated input that decides otherwise, or a threshold at the edge of the
-* bracket, voids the offset: it is printed as 1e6 mV, which no row passes.
-.meas tran offset_mv param='(repeat_differs > 0.5 || bracket_edge > 0.5) ? 1e6 : offset_bit7_mv - drift_mv'
+* A repeated input that decides otherwise although it lies outside the final
+* bracket, or a threshold at the edge of the bracket, voids the offset: it is
+* printed as 1e6 mV, which no row passes.
+.meas tran offset_mv param='((repeat_differs > 0.5 && repeat_near < 0.5) || bracket_edge > 0.5) ? 1e6 : offset_bit7_mv - drift_mv'
 .end

@@ -32,43 +32,50 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * ---------------------------------------------------------------------------
 * Power-up state
 * ---------------------------------------------------------------------------
-* The bias core and the VCM and VX dividers start at their working levels,
-* which their own start-up (bias_start) and RC settling would reach only
-* after several conversions. Under uic a kit cap_cmim starts from the
-* voltage at its internal node 1, behind its 55 mohm, so that is where the
-* decoupling charge is set; an .ic on the outer node alone is pulled to zero.
-.ic v(xadc.xbias.vn)=0.35
-+ v(xadc.vcm)={vdd/2} v(xadc.xbias.xccm1.1)={vdd/2} v(xadc.xbias.xccm2.1)={vdd/2}
-+ v(xadc.vx)={vref/3} v(xadc.xbias.xcx1.1)={vref/3} v(xadc.xbias.xcx2.1)={vref/3}
-+ v(xadc.xbias.xcx3.1)={vref/3} v(xadc.xbias.xcx4.1)={vref/3}
+* Every bench starts from an operating point in which the nodes below are
+* held, so the bias, VCM, VX and the OTA are at their working levels from the
+* start. Under uic they cannot be: the kit's MOS gates sit behind an internal
+* gate node and each cap_cmim behind an internal node, both of which start
+* at zero, so an .ic on the outer node is pulled down at once.
+.nodeset v(xadc.xbias.vn)=0.33 v(q)=0 v(qb)={vdd}
+
+* Bootstrapped switches that are on in the reset state, whose gate and boot
+* capacitor have no DC path
+.ic v(xadc.xcore.xnet.xinp.g)={vcm_in+vdd} v(xadc.xcore.xnet.xinn.g)={vcm_in+vdd}
++ v(xadc.xcore.xnet.xref2.g)={vref+vdd} v(xadc.xcore.xnet.xpre3.g)={vref+vdd}
++ v(xadc.xcore.xnet.xref4.g)={vdd}
 
 * The array as the track phase leaves it: X and every resting X plate on VX,
 * Cint's other plates at the input common mode, Coff's at the OTA gates, and
-* the chains precharged. Each unit starting empty would pour about 0.3 pC
-* into VX and hold it 3 mV off at the first sample.
+* the chains precharged. The sequencer holds these switches open through the
+* reset, and each unit starting elsewhere would pour charge into VX.
 .ic v(xadc.xcore.xp)={vref/3} v(xadc.xcore.xn)={vref/3}
 + v(xadc.xcore.xnet.bp)={vcm_in} v(xadc.xcore.xnet.bn)={vcm_in}
 + v(xadc.xcore.zp)={vdd/2} v(xadc.xcore.zn)={vdd/2}
 + v(xadc.xcore.xnet.r1)=0 v(xadc.xcore.xnet.r2)={vref} v(xadc.xcore.xnet.r3)={vref} v(xadc.xcore.xnet.r4)=0
 + v(xadc.xcore.xnet.y2)={vref/3} v(xadc.xcore.xnet.y4)={vref/3}
-+ v(xadc.xcore.xnet.xcaps.xcip1.1)={vref/3} v(xadc.xcore.xnet.xcaps.xcip2.1)={vref/3}
-+ v(xadc.xcore.xnet.xcaps.xcin1.1)={vref/3} v(xadc.xcore.xnet.xcaps.xcin2.1)={vref/3}
-+ v(xadc.xcore.xnet.xcaps.xcop.1)={vdd/2} v(xadc.xcore.xnet.xcaps.xcon.1)={vdd/2}
-+ v(xadc.xcore.xnet.xcaps.xc1.1)={vref/3} v(xadc.xcore.xnet.xcaps.xc2.1)={vref/3}
-+ v(xadc.xcore.xnet.xcaps.xc3.1)={vref/3} v(xadc.xcore.xnet.xcaps.xc4.1)={vref/3}
+
+* The outputs at VCM and the CMFB control node, which has no DC path, near
+* the sink bias that the refresh gives it. That bias is 0.16 to 0.29 V from
+* ff_hot to ss_cold, and the estimate follows it with the supply to within
+* about 10 mV at the three corners; the CMFB takes out the rest.
+.ic v(xadc.outp)={vdd/2} v(xadc.outn)={vdd/2} v(xadc.xcore.xota.vc)={0.22+0.5*(1.2-vdd)}
 
 * Start errors
 * The core current (the drop across RS), VCM and VX at the first sample,
 * against the same phase of a late conversion (settled_at), long after any
-* start error has died away.
+* start error has died away. The core current at time zero is held to the
+* same bound, which an operating point that failed and fell back to a
+* transient start would miss.
 .save v(xadc.xbias.nr) v(xadc.vcm) v(xadc.vx)
+.meas tran zero_core find v(xadc.xbias.nr) at=0
 .meas tran first_core find v(xadc.xbias.nr) at={4*period}
 .meas tran late_core find v(xadc.xbias.nr) at={settled_at}
 .meas tran first_vcm find v(xadc.vcm) at={4*period}
 .meas tran late_vcm find v(xadc.vcm) at={settled_at}
 .meas tran first_vx find v(xadc.vx) at={4*period}
 .meas tran late_vx find v(xadc.vx) at={settled_at}
-.meas tran start_bias_pct param='100*abs(first_core/late_core - 1)'
+.meas tran start_bias_pct param='100*max(abs(first_core/late_core - 1), abs(zero_core/late_core - 1))'
 .meas tran start_vcm_mv param='1000*abs(first_vcm - late_vcm)'
 .meas tran start_vx_mv param='1000*abs(first_vx - late_vx)'
 
@@ -79,4 +86,4 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * that spans a whole clock edge can run away in the kit's PSP103, which has
 * no voltage limiting, to NaN, and ngspice-45 then retries from that NaN until
 * the step reaches its floor ('timestep too small', doc/failures.rst 1.6).
-.tran 0.25n {tstop} 0 0.5n uic
+.tran 0.25n {tstop} 0 0.5n

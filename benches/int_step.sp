@@ -11,8 +11,10 @@
 .param period = 333.333n
 .param vcm_in = 0.6
 .param vin = 0.55
+.param tstop = 2.35u
+.param settled_at = {7*period}
 
-vvdd vdd_src 0 pwl(0 0 50n {vdd})
+vvdd vdd_src 0 {vdd}
 vinp inp_src 0 {vcm_in+vin/2}
 vinn inn_src 0 {vcm_in-vin/2}
 
@@ -41,7 +43,7 @@ shold  clk 0 hold_gate 0 clock_stop
 * the held value. The packet is C_u VREF/2 into Cint = 2 C_u per side, so the
 * differential step must be VREF/2. An LSB at the output is VREF/128.
 .control
-tran 0.2n 2.35u 0 1n uic
+run
 meas tran vdd_now find v(vdd_src) at=1.8333u
 meas tran vref_now find v(vref_src) at=1.8333u
 let middle = vdd_now/2
@@ -122,5 +124,9 @@ echo "cm_excursion_mv = $&cm_excursion_mv"
 echo "cm_error_mv = $&cm_error_mv"
 echo "vcm_error_mv = $&vcm_error_mv"
 echo "vx_error_mv = $&vx_error_mv"
+
+* The netlist's .tran would run a second time in batch mode, where the
+* sequencer cannot start again.
+quit
 .endc
 .end

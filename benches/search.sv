@@ -5,7 +5,10 @@
 // vin = (word - 512) LSB/32. The first conversion, at word 512 (0 V), gives
 // the code c and so places the last decision's threshold within one LSB of
 // (127.5 - c) LSB. Four short trials then halve a bracket of +-2 LSB around
-// that point, and a fifth repeats the first trial's input. Each trial runs
+// that point, and a fifth repeats the first trial's input. A repeat that
+// decides otherwise shows memory of the previous conversion, unless the first
+// input lies inside the final bracket (near): a threshold that close may move
+// with the charge left by any earlier trial. Each trial runs
 // cycles 0 to 3 and is cut by a reset as cycle 4 begins, once bit 7 is
 // captured. The first conversion starts cycle 0 at 2 periods and trial k at
 // 9 + 5 k periods.
@@ -29,6 +32,7 @@ module search (
     output logic [9:0] result,
     output logic       first,
     output logic       again,
+    output logic       near,
     output logic       edge_hit
 );
 
@@ -43,6 +47,7 @@ module search (
     logic [9:0] start;
     logic [3:0] ones;
     int         centre;
+    int         final_word;
 
     sar_ctrl ctrl (
         .clk, .rst_n(rst_n && restart_n), .comp, .track, .sample, .keep, .conv, .hold,
@@ -68,6 +73,7 @@ module search (
             ones      <= 4'd0;
             first     <= 1'b0;
             again     <= 1'b0;
+            near      <= 1'b0;
             edge_hit  <= 1'b0;
         end else if (trial == 3'd0 && ctrl.cycle == 4'd11 && done) begin
             // First conversion finished, code valid
@@ -93,8 +99,10 @@ module search (
                     word <= 10'((int'(word) + int'(high)) / 2);
                 end
                 if (trial == 3'(TRIALS)) begin
-                    result   <= ctrl.bits[7] ? 10'((int'(low) + int'(word)) / 2)
-                                             : 10'((int'(word) + int'(high)) / 2);
+                    final_word = ctrl.bits[7] ? (int'(low) + int'(word)) / 2
+                                              : (int'(word) + int'(high)) / 2;
+                    result   <= 10'(final_word);
+                    near     <= final_word - int'(start) <= 4 && int'(start) - final_word <= 4;
                     word     <= start;
                     edge_hit <= edge_hit || ones + 4'(ctrl.bits[7]) == 4'd0
                                          || ones + 4'(ctrl.bits[7]) == 4'(TRIALS);
