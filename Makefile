@@ -11,8 +11,8 @@ CELLS      := $(basename $(notdir $(wildcard cells/*.tcl)))
 SCHEMATICS := $(CELLS:%=cells/%.sch)
 NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlist schematics clean
-all: netlist rtl synth
+.PHONY: all netlist schematics layout picture clean
+all: netlist rtl synth layout
 
 # ---------------------------------------------------------------------------
 # Leaf cells
@@ -36,6 +36,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/sym/*.sym)
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/ota.gds
+
+build/layout/ota.gds: layout/sar_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }
+
+# The committed picture of the OTA, outside CI
+picture: build/layout/ota.gds layout/picture.py
+	klayout -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/picture.py
 
 # ---------------------------------------------------------------------------
 # Logic

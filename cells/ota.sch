@@ -414,31 +414,3 @@ C {lab_pin.sym} 900.0 2860.0 0 0 {name=l258 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 940.0 2890.0 0 0 {name=l259 sig_type=std_logic lab=vc}
 C {lab_pin.sym} 940.0 2860.0 0 0 {name=l260 sig_type=std_logic lab=VSS}
 T {join the control node} 840 2920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 2860 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1440.0 2830.0 0 0 {name=l261 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1440.0 2890.0 0 0 {name=l262 sig_type=std_logic lab=VSS}
-T {output to CMFB and cascodes} 1360 2920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 2860 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1960.0 2830.0 0 0 {name=l263 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1960.0 2890.0 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {output to CMFB and cascodes} 1880 2920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2480 2860 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2480.0 2830.0 0 0 {name=l265 sig_type=std_logic lab=foldp}
-C {lab_pin.sym} 2480.0 2890.0 0 0 {name=l266 sig_type=std_logic lab=VSS}
-T {folding node} 2400 2920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 2860 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3000.0 2830.0 0 0 {name=l267 sig_type=std_logic lab=foldn}
-C {lab_pin.sym} 3000.0 2890.0 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {folding node} 2920 2920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 3120 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 400.0 3090.0 0 0 {name=l269 sig_type=std_logic lab=vc}
-C {lab_pin.sym} 400.0 3150.0 0 0 {name=l270 sig_type=std_logic lab=VSS}
-T {CMFB control} 320 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 3120 0 0 {name=CW6 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 920.0 3090.0 0 0 {name=l271 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 920.0 3150.0 0 0 {name=l272 sig_type=std_logic lab=VSS}
-T {bias rail across the cell} 840 3180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 3120 0 0 {name=CW7 model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 1440.0 3090.0 0 0 {name=l273 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1440.0 3150.0 0 0 {name=l274 sig_type=std_logic lab=VSS}
-T {bias rail across the cell} 1360 3180 0 0 0.2 0.2 {}

@@ -112,14 +112,3 @@ nmos MS6   rbn  P1   vbn  VSS 0.3u 0.13u 1 "refresh to the nominal sink bias"
 nmos MS7N  rtn  P2   ON   VSS 0.3u 0.13u 1 "join the output"
 pmos MS7P  rtn  P2B  ON   VDD 0.3u 0.13u 1 "join the output"
 nmos MS8   rbn  P2   vc   VSS 0.3u 0.13u 1 "join the control node"
-
-# ---------------------------------------------------------------------------
-# Wire loads
-# ---------------------------------------------------------------------------
-wire CW1   OP    VSS 5f  "output to CMFB and cascodes"
-wire CW2   ON    VSS 5f  "output to CMFB and cascodes"
-wire CW3   foldp VSS 3f  "folding node"
-wire CW4   foldn VSS 3f  "folding node"
-wire CW5   vc    VSS 3f  "CMFB control"
-wire CW6   vbn   VSS 10f "bias rail across the cell"
-wire CW7   vbp   VSS 8f  "bias rail across the cell"
