@@ -468,7 +468,8 @@ proc draw_trunks {ports} {
 # Matched groups are common-centroid in x: the tail with the vbn mirror, the
 # CMFB sinks, and the PMOS sources with their diode. The input pair is a
 # cross-coupled quad over rows ota_n3 and ota_n4, which sit under the PMOS
-# sources so that the folding nodes stay short.
+# sources so that the folding nodes stay short. The CMFB switches sit on
+# either side of the well boundary, beside their capacitors.
 proc ota_plan {} {
     global plan
     set plan(rows) {}
@@ -483,11 +484,7 @@ proc ota_plan {} {
         [list 10000 [pairs VSS vc/2000 {sinkn sinkp sinkp sinkn}]] \
         {10000 {nb1 IB/1000 vbp IB/1000 nb1}} \
         {10000 {nb6 IB/1000 vcp}} \
-        {10000 {vrn vrc/1000 vrc}} \
-        {300   {VCM P1/130 rtp P2/130 OP}} \
-        {300   {VCM P1/130 rtn P2/130 ON}} \
-        {300   {vbn P1/130 rbp P2/130 vc}} \
-        {300   {vbn P1/130 rbn P2/130 vc}}]
+        {10000 {vrn vrc/1000 vrc}}]
 
     row ota_n3 n {
         {10000 {foldn GP/1000 tail GN/1000 foldp} VSS}
@@ -505,12 +502,18 @@ proc ota_plan {} {
         {10000 {lsr vbn/2000 VSS}}
         {10000 {dbn dbn/2000 VSS dbn/2000 gpn}}
         {10000 {dbp dbp/2000 VSS dbp/2000 gpp}}
+        {300   {VCM P1/130 rtp P2/130 OP}}
+        {300   {VCM P1/130 rtn P2/130 ON}}
+        {300   {vbn P1/130 rbp P2/130 vc}}
+        {300   {vbn P1/130 rbn P2/130 vc}}
     }
 
     row ota_p1 p [list \
         [list 10000 [pairs VDD vbp/1000 {foldn foldp foldp foldn xbp foldn foldp foldp foldn}]] \
         {10000 {foldn gpn/500 ON gpn/500 foldn}} \
-        {10000 {foldp gpp/500 OP gpp/500 foldp}}]
+        {10000 {foldp gpp/500 OP gpp/500 foldp}} \
+        {300   {VCM P1B/130 rtp P2B/130 OP}} \
+        {300   {VCM P1B/130 rtn P2B/130 ON}}]
 
     row ota_p2 p {
         {10000 {VDD vbp/1000 tan vbp/1000 VDD vbp/1000 tap vbp/1000 VDD vbp/1000 tbn vbp/1000 VDD vbp/1000 tbp vbp/1000 VDD vbp/1000 vrc}}
@@ -521,19 +524,17 @@ proc ota_plan {} {
         {10000 {xbp vcp/500 vbp vcp/500 xbp}}
         {10000 {vcp vcp/500 xcp}}
         {2000  {xcp vcp/1000 VDD}}
-        {300   {VCM P1B/130 rtp P2B/130 OP}}
-        {300   {VCM P1B/130 rtn P2B/130 ON}}
     }
 }
 
 # Capacitors: name, top plate, bottom plate, side (nm) and the row beside it
 set ota_caps {
-    CR1 rbp rtp 5700 ota_n2
-    CR2 rbn rtn 5700 ota_n2
     CM1 vc  OP  5700 ota_n3
     CM2 vc  ON  5700 ota_n3
-    CC1 OP  ON  7000 ota_n4
-    CC2 ON  OP  7000 ota_p1
+    CR1 rbp rtp 5700 ota_n4
+    CR2 rbn rtn 5700 ota_n4
+    CC1 OP  ON  7000 ota_p1
+    CC2 ON  OP  7000 ota_p2
 }
 
 set ota_ports {VDD VSS GP GN OP ON VCM IB P1 P1B P2 P2B}
@@ -570,7 +571,7 @@ proc draw_ota {} {
         if {$net in {VDD VSS} || ![info exists count($net)]} { continue }
         if {$count($net) > 1 || $net in $cap_nets || $net in $ota_ports} { add_unique nets $net }
     }
-    set quiet {foldn foldp OP ON GP GN}
+    set quiet {foldn foldp OP ON GP GN vc P1 P2 P1B P2B}
     assign_trunks $nets $ota_ports $ota_caps $quiet
 
     foreach name $plan(rows) {
