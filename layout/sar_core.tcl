@@ -567,7 +567,7 @@ proc draw_ota {} {
         }
     }
     set nets {}
-    foreach net [concat $ota_priority $ota_ports [array names count]] {
+    foreach net [concat $ota_priority $ota_ports [lsort [array names count]]] {
         if {$net in {VDD VSS} || ![info exists count($net)]} { continue }
         if {$count($net) > 1 || $net in $cap_nets || $net in $ota_ports} { add_unique nets $net }
     }
