@@ -1,287 +1,380 @@
 * comparator block bench
 * ---------------------------------------------------------------------------
-* comparator.sp  decisions, delay, kickback and power at 3 MHz
+* comparator.sp  decisions, delay, kickback, power and SOA
 * ---------------------------------------------------------------------------
+.param period = 333.333n
+.param vcm_in = 0.6
+.param ramp   = 2n
+
+* The held input is a floating charge. At the default reltol it drifted by
+* 1.2 mV over the run, at 1e-5 by about 20 uV.
+.option reltol=1e-5
+
+* Kit SOA reports, after the model libraries
+.param SWSOA=1
 
 * ---------------------------------------------------------------------------
-* Device under test
+* Supplies and reference
 * ---------------------------------------------------------------------------
-x1 dvdd 0 inp inn clk q qb comparator
-
 vdut  dvdd 0 {vdd}
-vbench bvdd 0 {vdd}
+vfree fvdd 0 {vdd}
+vdd   vdd_src 0 {vdd}
+rvdd  vdd_src vdd 0.5
+vref  vref_src 0 {vref}
+rvref vref_src vref 20
 
 * ---------------------------------------------------------------------------
-* Clock, P1 from a kit driver
+* Clock, phases and bias from the converter's own cells
 * ---------------------------------------------------------------------------
-vclk  clksrc 0 pulse(0 {vdd} 99.950n 100p 100p 160n 333.333n)
-xclk  clk clksrc bvdd 0 sg13g2_buf_2
-xwclk clk 0 cparasitic c=30f
+vclk  clk_src 0 pulse(0 {vdd} {period+0.37n} 1n 1n {period/2-1n} {period})
+rclk  clk_src clk 100
+xclk  vdd 0 clk p1 p1b p2 p2b p2e clkgen
+xwp1  p1 0 cparasitic c=40f
+
+xbias vdd 0 vref ib vcm vx bias
+.nodeset v(xbias.vn)=0.35
 
 * ---------------------------------------------------------------------------
-* Inputs, OTA outputs as 20 kohm and 0.3 pF
+* Devices under test
 * ---------------------------------------------------------------------------
-* 20 kohm is about 1/(beta gm) of the integrator with gm = 110 uS and beta = 0.5.
-* At 0.54 V and then 0.66 V common mode the differential input takes, one per
-* cycle, -600, +1, -1, +300, -0.1, +0.1 and -300 mV, +3 and -3 uV, and +600 mV.
-* Each small input follows a large one of the other sign, to expose memory.
-vsrcp srcp 0 pwl(
-+      0.000n 0.240000
-+    333.333n 0.240000
-+    334.333n 0.540500
-+    666.667n 0.540500
-+    667.667n 0.539500
-+   1000.000n 0.539500
-+   1001.000n 0.690000
-+   1333.333n 0.690000
-+   1334.333n 0.539950
-+   1666.667n 0.539950
-+   1667.667n 0.540050
-+   2000.000n 0.540050
-+   2001.000n 0.390000
-+   2333.333n 0.390000
-+   2334.333n 0.540002
-+   2666.667n 0.540002
-+   2667.667n 0.539999
-+   3000.000n 0.539999
-+   3001.000n 0.840000
-+   3333.333n 0.840000
-+   3334.333n 0.360000
-+   3666.667n 0.360000
-+   3667.667n 0.660500
-+   4000.000n 0.660500
-+   4001.000n 0.659500
-+   4333.333n 0.659500
-+   4334.333n 0.810000
-+   4666.667n 0.810000
-+   4667.667n 0.659950
-+   5000.000n 0.659950
-+   5001.000n 0.660050
-+   5333.333n 0.660050
-+   5334.333n 0.510000
-+   5666.667n 0.510000
-+   5667.667n 0.660002
-+   6000.000n 0.660002
-+   6001.000n 0.659999
-+   6333.333n 0.659999
-+   6334.333n 0.960000)
-vsrcn srcn 0 pwl(
-+      0.000n 0.840000
-+    333.333n 0.840000
-+    334.333n 0.539500
-+    666.667n 0.539500
-+    667.667n 0.540500
-+   1000.000n 0.540500
-+   1001.000n 0.390000
-+   1333.333n 0.390000
-+   1334.333n 0.540050
-+   1666.667n 0.540050
-+   1667.667n 0.539950
-+   2000.000n 0.539950
-+   2001.000n 0.690000
-+   2333.333n 0.690000
-+   2334.333n 0.539999
-+   2666.667n 0.539999
-+   2667.667n 0.540002
-+   3000.000n 0.540002
-+   3001.000n 0.240000
-+   3333.333n 0.240000
-+   3334.333n 0.960000
-+   3666.667n 0.960000
-+   3667.667n 0.659500
-+   4000.000n 0.659500
-+   4001.000n 0.660500
-+   4333.333n 0.660500
-+   4334.333n 0.510000
-+   4666.667n 0.510000
-+   4667.667n 0.660050
-+   5000.000n 0.660050
-+   5001.000n 0.659950
-+   5333.333n 0.659950
-+   5334.333n 0.810000
-+   5666.667n 0.810000
-+   5667.667n 0.659999
-+   6000.000n 0.659999
-+   6001.000n 0.660002
-+   6333.333n 0.660002
-+   6334.333n 0.360000)
+* xcmp sits on the integrator and gives the kickback. xfree takes the same
+* targets from ideal sources through 20 kohm and 0.3 pF, which hold 3 uV
+* exactly where the integrator's charge does not.
+xcmp  dvdd 0 op on p1 q_xcmp qb_xcmp comparator
+xfree fvdd 0 inp inn p1 q_xfree qb_xfree comparator
+
+* Sequencer and driver inputs
+xlq1  lq1 q_xcmp vdd 0 sg13g2_inv_1
+xlq2  lq2 q_xcmp vdd 0 sg13g2_inv_1
+xlb1  lb1 qb_xcmp vdd 0 sg13g2_inv_1
+xlb2  lb2 qb_xcmp vdd 0 sg13g2_inv_1
+xwq   q_xcmp 0 cparasitic c=10f
+xwqb  qb_xcmp 0 cparasitic c=10f
+xwlq1 lq1 0 cparasitic c=5f
+xwlq2 lq2 0 cparasitic c=5f
+xwlb1 lb1 0 cparasitic c=5f
+xwlb2 lb2 0 cparasitic c=5f
+
+xfq1  fq1 q_xfree vdd 0 sg13g2_inv_1
+xfq2  fq2 q_xfree vdd 0 sg13g2_inv_1
+xfb1  fb1 qb_xfree vdd 0 sg13g2_inv_1
+xfb2  fb2 qb_xfree vdd 0 sg13g2_inv_1
+xwfq  q_xfree 0 cparasitic c=10f
+xwfqb qb_xfree 0 cparasitic c=10f
+xwfq1 fq1 0 cparasitic c=5f
+xwfq2 fq2 0 cparasitic c=5f
+xwfb1 fb1 0 cparasitic c=5f
+xwfb2 fb2 0 cparasitic c=5f
+
+* ---------------------------------------------------------------------------
+* Integrator holding its residue
+* ---------------------------------------------------------------------------
+xota  vdd 0 gp gn op on vcm ib p1 p1b p2 p2b ota
+
+xcip1 xp op cap_cmim w=14.1u l=14.1u m=1
+xcip2 xp op cap_cmim w=14.1u l=14.1u m=1
+xcin1 xn on cap_cmim w=14.1u l=14.1u m=1
+xcin2 xn on cap_cmim w=14.1u l=14.1u m=1
+xcop  gn xp cap_cmim w=14.1u l=14.1u m=1
+xcon  gp xn cap_cmim w=14.1u l=14.1u m=1
+
+xccp  op 0 cap_cmim w=3.6u l=3.6u m=1
+xccn  on 0 cap_cmim w=3.6u l=3.6u m=1
+xwop  op 0 cparasitic c=35f
+xwon  on 0 cparasitic c=35f
+xwxp  xp 0 cparasitic c=10f
+xwxn  xn 0 cparasitic c=10f
+xwgp  gp 0 cparasitic c=3f
+xwgn  gn 0 cparasitic c=3f
+
+* ---------------------------------------------------------------------------
+* Targets
+* ---------------------------------------------------------------------------
+* Target k is set 12 ns into the phase 2 before decision k. Every small
+* target follows a large one of the other sign, and the signs alternate, so
+* Q toggles at every decision. The integrator's list keeps its small targets
+* at 0.5 mV or more, above the 0.2 mV that its slow settling tail leaves at
+* ss_cold 150 ns after a full-scale step.
+.param a0  = -0.6
+.param a1  =  1m
+.param a2  = -1m
+.param a3  =  0.3
+.param a4  = -0.1m
+.param a5  =  0.1m
+.param a6  = -0.3
+.param a7  =  3u
+.param a8  = -3u
+.param a9  =  0.6
+.param a10 = -1m
+.param a11 =  1m
+.param a12 = -0.3
+.param a13 =  0.1m
+.param a14 = -0.1m
+.param a15 =  0.3
+.param a16 = -3u
+.param a17 =  3u
+.param a18 = -0.6
+.param a19 =  4.6875m
+.param a20 = -4.6875m
+.param b4  = -0.5m
+.param b5  =  0.5m
+.param b7  =  2.34375m
+.param b8  = -2.34375m
+.param b13 =  0.5m
+.param b14 = -0.5m
+.param b16 = -2.34375m
+.param b17 =  2.34375m
+
+.param s0  = {0.5*period+12n}
+.param s1  = {1.5*period+12n}
+.param s2  = {2.5*period+12n}
+.param s3  = {3.5*period+12n}
+.param s4  = {4.5*period+12n}
+.param s5  = {5.5*period+12n}
+.param s6  = {6.5*period+12n}
+.param s7  = {7.5*period+12n}
+.param s8  = {8.5*period+12n}
+.param s9  = {9.5*period+12n}
+.param s10 = {10.5*period+12n}
+.param s11 = {11.5*period+12n}
+.param s12 = {12.5*period+12n}
+.param s13 = {13.5*period+12n}
+.param s14 = {14.5*period+12n}
+.param s15 = {15.5*period+12n}
+.param s16 = {16.5*period+12n}
+.param s17 = {17.5*period+12n}
+.param s18 = {18.5*period+12n}
+.param s19 = {19.5*period+12n}
+.param s20 = {20.5*period+12n}
+
+* ---------------------------------------------------------------------------
+* Integrator inputs, one delivered unit a side
+* ---------------------------------------------------------------------------
+* A unit driven by dv moves its own output by -dv/2, so the sources sit at
+* vref - a and vref + a for a differential output a.
+vdp dp_src 0 pwl(0 {vref}
++ {s0}  {vref}     {s0+ramp}  {vref-a0}   {s1}  {vref-a0}   {s1+ramp}  {vref-a1}
++ {s2}  {vref-a1}  {s2+ramp}  {vref-a2}   {s3}  {vref-a2}   {s3+ramp}  {vref-a3}
++ {s4}  {vref-a3}  {s4+ramp}  {vref-b4}   {s5}  {vref-b4}   {s5+ramp}  {vref-b5}
++ {s6}  {vref-b5}  {s6+ramp}  {vref-a6}   {s7}  {vref-a6}   {s7+ramp}  {vref-b7}
++ {s8}  {vref-b7}  {s8+ramp}  {vref-b8}   {s9}  {vref-b8}   {s9+ramp}  {vref-a9}
++ {s10} {vref-a9}  {s10+ramp} {vref-a10}  {s11} {vref-a10}  {s11+ramp} {vref-a11}
++ {s12} {vref-a11} {s12+ramp} {vref-a12}  {s13} {vref-a12}  {s13+ramp} {vref-b13}
++ {s14} {vref-b13} {s14+ramp} {vref-b14}  {s15} {vref-b14}  {s15+ramp} {vref-a15}
++ {s16} {vref-a15} {s16+ramp} {vref-b16}  {s17} {vref-b16}  {s17+ramp} {vref-b17}
++ {s18} {vref-b17} {s18+ramp} {vref-a18}  {s19} {vref-a18}  {s19+ramp} {vref-a19}
++ {s20} {vref-a19} {s20+ramp} {vref-a20})
+vdn dn_src 0 pwl(0 {vref}
++ {s0}  {vref}     {s0+ramp}  {vref+a0}   {s1}  {vref+a0}   {s1+ramp}  {vref+a1}
++ {s2}  {vref+a1}  {s2+ramp}  {vref+a2}   {s3}  {vref+a2}   {s3+ramp}  {vref+a3}
++ {s4}  {vref+a3}  {s4+ramp}  {vref+b4}   {s5}  {vref+b4}   {s5+ramp}  {vref+b5}
++ {s6}  {vref+b5}  {s6+ramp}  {vref+a6}   {s7}  {vref+a6}   {s7+ramp}  {vref+b7}
++ {s8}  {vref+b7}  {s8+ramp}  {vref+b8}   {s9}  {vref+b8}   {s9+ramp}  {vref+a9}
++ {s10} {vref+a9}  {s10+ramp} {vref+a10}  {s11} {vref+a10}  {s11+ramp} {vref+a11}
++ {s12} {vref+a11} {s12+ramp} {vref+a12}  {s13} {vref+a12}  {s13+ramp} {vref+b13}
++ {s14} {vref+b13} {s14+ramp} {vref+b14}  {s15} {vref+b14}  {s15+ramp} {vref+a15}
++ {s16} {vref+a15} {s16+ramp} {vref+b16}  {s17} {vref+b16}  {s17+ramp} {vref+b17}
++ {s18} {vref+b17} {s18+ramp} {vref+a18}  {s19} {vref+a18}  {s19+ramp} {vref+a19}
++ {s20} {vref+a19} {s20+ramp} {vref+a20})
+
+xrdp  dp_src dp 0 rppd w=1u l=6u b=0 m=1
+xrdn  dn_src dn 0 rppd w=1u l=6u b=0 m=1
+xcdp  xp dp cap_cmim w=14.1u l=14.1u m=1
+xcdn  xn dn cap_cmim w=14.1u l=14.1u m=1
+
+* ---------------------------------------------------------------------------
+* Free inputs, 20 kohm and 0.3 pF a side
+* ---------------------------------------------------------------------------
+* The first half sits at 0.54 V common mode, the second at 0.66 V.
+.param cm1 = 0.54
+.param cm2 = 0.66
+vsp srcp 0 pwl(0 {cm1}
++ {s0}  {cm1}       {s0+ramp}  {cm1+a0/2}   {s1}  {cm1+a0/2}   {s1+ramp}  {cm1+a1/2}
++ {s2}  {cm1+a1/2}  {s2+ramp}  {cm1+a2/2}   {s3}  {cm1+a2/2}   {s3+ramp}  {cm1+a3/2}
++ {s4}  {cm1+a3/2}  {s4+ramp}  {cm1+a4/2}   {s5}  {cm1+a4/2}   {s5+ramp}  {cm1+a5/2}
++ {s6}  {cm1+a5/2}  {s6+ramp}  {cm1+a6/2}   {s7}  {cm1+a6/2}   {s7+ramp}  {cm1+a7/2}
++ {s8}  {cm1+a7/2}  {s8+ramp}  {cm1+a8/2}   {s9}  {cm1+a8/2}   {s9+ramp}  {cm1+a9/2}
++ {s10} {cm1+a9/2}  {s10+ramp} {cm2+a10/2}  {s11} {cm2+a10/2}  {s11+ramp} {cm2+a11/2}
++ {s12} {cm2+a11/2} {s12+ramp} {cm2+a12/2}  {s13} {cm2+a12/2}  {s13+ramp} {cm2+a13/2}
++ {s14} {cm2+a13/2} {s14+ramp} {cm2+a14/2}  {s15} {cm2+a14/2}  {s15+ramp} {cm2+a15/2}
++ {s16} {cm2+a15/2} {s16+ramp} {cm2+a16/2}  {s17} {cm2+a16/2}  {s17+ramp} {cm2+a17/2}
++ {s18} {cm2+a17/2} {s18+ramp} {cm2+a18/2}  {s19} {cm2+a18/2}  {s19+ramp} {cm2+a19/2}
++ {s20} {cm2+a19/2} {s20+ramp} {cm2+a20/2})
+vsn srcn 0 pwl(0 {cm1}
++ {s0}  {cm1}       {s0+ramp}  {cm1-a0/2}   {s1}  {cm1-a0/2}   {s1+ramp}  {cm1-a1/2}
++ {s2}  {cm1-a1/2}  {s2+ramp}  {cm1-a2/2}   {s3}  {cm1-a2/2}   {s3+ramp}  {cm1-a3/2}
++ {s4}  {cm1-a3/2}  {s4+ramp}  {cm1-a4/2}   {s5}  {cm1-a4/2}   {s5+ramp}  {cm1-a5/2}
++ {s6}  {cm1-a5/2}  {s6+ramp}  {cm1-a6/2}   {s7}  {cm1-a6/2}   {s7+ramp}  {cm1-a7/2}
++ {s8}  {cm1-a7/2}  {s8+ramp}  {cm1-a8/2}   {s9}  {cm1-a8/2}   {s9+ramp}  {cm1-a9/2}
++ {s10} {cm1-a9/2}  {s10+ramp} {cm2-a10/2}  {s11} {cm2-a10/2}  {s11+ramp} {cm2-a11/2}
++ {s12} {cm2-a11/2} {s12+ramp} {cm2-a12/2}  {s13} {cm2-a12/2}  {s13+ramp} {cm2-a13/2}
++ {s14} {cm2-a13/2} {s14+ramp} {cm2-a14/2}  {s15} {cm2-a14/2}  {s15+ramp} {cm2-a15/2}
++ {s16} {cm2-a15/2} {s16+ramp} {cm2-a16/2}  {s17} {cm2-a16/2}  {s17+ramp} {cm2-a17/2}
++ {s18} {cm2-a17/2} {s18+ramp} {cm2-a18/2}  {s19} {cm2-a18/2}  {s19+ramp} {cm2-a19/2}
++ {s20} {cm2-a19/2} {s20+ramp} {cm2-a20/2})
+
 xrp   srcp inp 0 rppd w=1u l=76u b=0
 xrn   srcn inn 0 rppd w=1u l=76u b=0
 xcp   inp 0 cap_cmim w=14u l=14u
 xcn   inn 0 cap_cmim w=14u l=14u
 
 * ---------------------------------------------------------------------------
-* Loads, switch drivers and sequencer
+* DC definition, bench only
 * ---------------------------------------------------------------------------
-xlq1  lq1 q bvdd 0 sg13g2_inv_1
-xlq2  lq2 q bvdd 0 sg13g2_inv_1
-xlb1  lb1 qb bvdd 0 sg13g2_inv_1
-xlb2  lb2 qb bvdd 0 sg13g2_inv_1
-xwq   q 0 cparasitic c=10f
-xwqb  qb 0 cparasitic c=10f
+* Each path is a 1 MH inductor, which fixes the operating point and passes
+* under 0.1 fA during the run. X rests at VX, both gates at VDD - vcm_in as
+* after the flip, and the CMFB control node where the switched capacitors
+* leave it, out_cm - vc = VCM - vbn. Gates tied to their own outputs through
+* 1 Gohm took about 0.1 fC a period while an output sat 0.3 V away, and moved
+* the held input by 1 to 2 mV after every full-scale cycle.
+vgate gate 0 {vdd-vcm_in}
+lgp   gate gp 1e6
+lgn   gate gn 1e6
+lxp   xp vx 1e6
+lxn   xn vx 1e6
+bcm   cmset 0 v=v(xota.vbn)+(v(op)+v(on))/2-v(vcm)
+lcm   cmset xota.vc 1e6
 
-* SR latch starts with Q low
-.ic v(q)=0 v(qb)={vdd}
+* SR latches start with Q low. A nodeset left them metastable at mid-supply.
+.ic v(q_xcmp)=0 v(qb_xcmp)={vdd} v(q_xfree)=0 v(qb_xfree)={vdd}
 
-* Input errors against the sources, probes only
-bkickp kickp 0 v=v(inp)-v(srcp)
-bkickn kickn 0 v=v(inn)-v(srcn)
-bkickd kickd 0 v=v(inp)-v(inn)-v(srcp)+v(srcn)
-bqhigh qhigh 0 v=max(v(q), v(qb))
-
-.tran 0.05n 6766.667n
-.save v(clk) v(q) v(qb) v(kickp) v(kickn) v(kickd) v(qhigh) i(vdut)
-
-* ---------------------------------------------------------------------------
-* Decisions, held from 150 ns after the edge to the next edge
-* ---------------------------------------------------------------------------
-.meas tran h0 min v(qb) from=250.000n to=433.333n
-.meas tran l0 max v(q) from=250.000n to=433.333n
-.meas tran h1 min v(q) from=583.333n to=766.667n
-.meas tran l1 max v(qb) from=583.333n to=766.667n
-.meas tran t1 trig v(clk) val='vdd/2' td=431.333n rise=1 targ v(q) val='vdd/2' td=431.333n rise=1
-.meas tran h2 min v(qb) from=916.667n to=1100.000n
-.meas tran l2 max v(q) from=916.667n to=1100.000n
-.meas tran t2 trig v(clk) val='vdd/2' td=764.667n rise=1 targ v(qb) val='vdd/2' td=764.667n rise=1
-.meas tran h3 min v(q) from=1250.000n to=1433.333n
-.meas tran l3 max v(qb) from=1250.000n to=1433.333n
-.meas tran h4 min v(qb) from=1583.333n to=1766.667n
-.meas tran l4 max v(q) from=1583.333n to=1766.667n
-.meas tran t4 trig v(clk) val='vdd/2' td=1431.333n rise=1 targ v(qb) val='vdd/2' td=1431.333n rise=1
-.meas tran h5 min v(q) from=1916.667n to=2100.000n
-.meas tran l5 max v(qb) from=1916.667n to=2100.000n
-.meas tran t5 trig v(clk) val='vdd/2' td=1764.667n rise=1 targ v(q) val='vdd/2' td=1764.667n rise=1
-.meas tran h6 min v(qb) from=2250.000n to=2433.333n
-.meas tran l6 max v(q) from=2250.000n to=2433.333n
-.meas tran h7 min v(q) from=2583.333n to=2766.667n
-.meas tran l7 max v(qb) from=2583.333n to=2766.667n
-.meas tran t7 trig v(clk) val='vdd/2' td=2431.333n rise=1 targ v(q) val='vdd/2' td=2431.333n rise=1
-.meas tran h8 min v(qb) from=2916.667n to=3100.000n
-.meas tran l8 max v(q) from=2916.667n to=3100.000n
-.meas tran t8 trig v(clk) val='vdd/2' td=2764.667n rise=1 targ v(qb) val='vdd/2' td=2764.667n rise=1
-.meas tran h9 min v(q) from=3250.000n to=3433.333n
-.meas tran l9 max v(qb) from=3250.000n to=3433.333n
-.meas tran h10 min v(qb) from=3583.333n to=3766.667n
-.meas tran l10 max v(q) from=3583.333n to=3766.667n
-.meas tran h11 min v(q) from=3916.667n to=4100.000n
-.meas tran l11 max v(qb) from=3916.667n to=4100.000n
-.meas tran t11 trig v(clk) val='vdd/2' td=3764.667n rise=1 targ v(q) val='vdd/2' td=3764.667n rise=1
-.meas tran h12 min v(qb) from=4250.000n to=4433.333n
-.meas tran l12 max v(q) from=4250.000n to=4433.333n
-.meas tran t12 trig v(clk) val='vdd/2' td=4098.000n rise=1 targ v(qb) val='vdd/2' td=4098.000n rise=1
-.meas tran h13 min v(q) from=4583.333n to=4766.667n
-.meas tran l13 max v(qb) from=4583.333n to=4766.667n
-.meas tran h14 min v(qb) from=4916.667n to=5100.000n
-.meas tran l14 max v(q) from=4916.667n to=5100.000n
-.meas tran t14 trig v(clk) val='vdd/2' td=4764.667n rise=1 targ v(qb) val='vdd/2' td=4764.667n rise=1
-.meas tran h15 min v(q) from=5250.000n to=5433.333n
-.meas tran l15 max v(qb) from=5250.000n to=5433.333n
-.meas tran t15 trig v(clk) val='vdd/2' td=5098.000n rise=1 targ v(q) val='vdd/2' td=5098.000n rise=1
-.meas tran h16 min v(qb) from=5583.333n to=5766.667n
-.meas tran l16 max v(q) from=5583.333n to=5766.667n
-.meas tran h17 min v(q) from=5916.667n to=6100.000n
-.meas tran l17 max v(qb) from=5916.667n to=6100.000n
-.meas tran t17 trig v(clk) val='vdd/2' td=5764.667n rise=1 targ v(q) val='vdd/2' td=5764.667n rise=1
-.meas tran h18 min v(qb) from=6250.000n to=6433.333n
-.meas tran l18 max v(q) from=6250.000n to=6433.333n
-.meas tran t18 trig v(clk) val='vdd/2' td=6098.000n rise=1 targ v(qb) val='vdd/2' td=6098.000n rise=1
-.meas tran h19 min v(q) from=6583.333n to=6766.667n
-.meas tran l19 max v(qb) from=6583.333n to=6766.667n
-
-.meas tran decision_errors param='(h0 > 0.9*vdd && l0 < 0.1*vdd ? 0 : 1) + (h1 > 0.9*vdd && l1 < 0.1*vdd ? 0 : 1) + (h2 > 0.9*vdd && l2 < 0.1*vdd ? 0 : 1) + (h3 > 0.9*vdd && l3 < 0.1*vdd ? 0 : 1) + (h4 > 0.9*vdd && l4 < 0.1*vdd ? 0 : 1) + (h5 > 0.9*vdd && l5 < 0.1*vdd ? 0 : 1) + (h6 > 0.9*vdd && l6 < 0.1*vdd ? 0 : 1) + (h7 > 0.9*vdd && l7 < 0.1*vdd ? 0 : 1) + (h8 > 0.9*vdd && l8 < 0.1*vdd ? 0 : 1) + (h9 > 0.9*vdd && l9 < 0.1*vdd ? 0 : 1) + (h10 > 0.9*vdd && l10 < 0.1*vdd ? 0 : 1) + (h11 > 0.9*vdd && l11 < 0.1*vdd ? 0 : 1) + (h12 > 0.9*vdd && l12 < 0.1*vdd ? 0 : 1) + (h13 > 0.9*vdd && l13 < 0.1*vdd ? 0 : 1) + (h14 > 0.9*vdd && l14 < 0.1*vdd ? 0 : 1) + (h15 > 0.9*vdd && l15 < 0.1*vdd ? 0 : 1) + (h16 > 0.9*vdd && l16 < 0.1*vdd ? 0 : 1) + (h17 > 0.9*vdd && l17 < 0.1*vdd ? 0 : 1) + (h18 > 0.9*vdd && l18 < 0.1*vdd ? 0 : 1) + (h19 > 0.9*vdd && l19 < 0.1*vdd ? 0 : 1)'
-.meas tran qhigh_min min v(qhigh) from=100.000n to=6766.667n
-.meas tran both_low param='qhigh_min < 0.5*vdd ? 1 : 0'
-
-* Delay from CLK to the rising output, at 1 mV and at 3 uV
-.meas tran delay_ns param='1e9*max(max(max(t1, t2), t11), t12)'
-.meas tran delay_3uv_ns param='1e9*max(max(max(t7, t8), t17), t18)'
+.save v(vdd_src) v(p1) v(op) v(on) v(inp) v(inn)
+.save v(q_xcmp) v(qb_xcmp) v(q_xfree) v(qb_xfree) v(xcmp.snb) v(xcmp.spb) v(xfree.snb) v(xfree.spb) i(vdut)
 
 * ---------------------------------------------------------------------------
-* Kickback, inputs against their sources around each small-input cycle
+* Run and measures
 * ---------------------------------------------------------------------------
-.meas tran kpmax1 max v(kickp) from=428.333n to=663.333n
-.meas tran kpmin1 min v(kickp) from=428.333n to=663.333n
-.meas tran knmax1 max v(kickn) from=428.333n to=663.333n
-.meas tran knmin1 min v(kickn) from=428.333n to=663.333n
-.meas tran kdmax1 max v(kickd) from=428.333n to=663.333n
-.meas tran kdmin1 min v(kickd) from=428.333n to=663.333n
-.meas tran kpmax2 max v(kickp) from=761.667n to=996.667n
-.meas tran kpmin2 min v(kickp) from=761.667n to=996.667n
-.meas tran knmax2 max v(kickn) from=761.667n to=996.667n
-.meas tran knmin2 min v(kickn) from=761.667n to=996.667n
-.meas tran kdmax2 max v(kickd) from=761.667n to=996.667n
-.meas tran kdmin2 min v(kickd) from=761.667n to=996.667n
-.meas tran kpmax4 max v(kickp) from=1428.333n to=1663.333n
-.meas tran kpmin4 min v(kickp) from=1428.333n to=1663.333n
-.meas tran knmax4 max v(kickn) from=1428.333n to=1663.333n
-.meas tran knmin4 min v(kickn) from=1428.333n to=1663.333n
-.meas tran kdmax4 max v(kickd) from=1428.333n to=1663.333n
-.meas tran kdmin4 min v(kickd) from=1428.333n to=1663.333n
-.meas tran kpmax5 max v(kickp) from=1761.667n to=1996.667n
-.meas tran kpmin5 min v(kickp) from=1761.667n to=1996.667n
-.meas tran knmax5 max v(kickn) from=1761.667n to=1996.667n
-.meas tran knmin5 min v(kickn) from=1761.667n to=1996.667n
-.meas tran kdmax5 max v(kickd) from=1761.667n to=1996.667n
-.meas tran kdmin5 min v(kickd) from=1761.667n to=1996.667n
-.meas tran kpmax7 max v(kickp) from=2428.333n to=2663.333n
-.meas tran kpmin7 min v(kickp) from=2428.333n to=2663.333n
-.meas tran knmax7 max v(kickn) from=2428.333n to=2663.333n
-.meas tran knmin7 min v(kickn) from=2428.333n to=2663.333n
-.meas tran kdmax7 max v(kickd) from=2428.333n to=2663.333n
-.meas tran kdmin7 min v(kickd) from=2428.333n to=2663.333n
-.meas tran kpmax8 max v(kickp) from=2761.667n to=2996.667n
-.meas tran kpmin8 min v(kickp) from=2761.667n to=2996.667n
-.meas tran knmax8 max v(kickn) from=2761.667n to=2996.667n
-.meas tran knmin8 min v(kickn) from=2761.667n to=2996.667n
-.meas tran kdmax8 max v(kickd) from=2761.667n to=2996.667n
-.meas tran kdmin8 min v(kickd) from=2761.667n to=2996.667n
-.meas tran kpmax11 max v(kickp) from=3761.667n to=3996.667n
-.meas tran kpmin11 min v(kickp) from=3761.667n to=3996.667n
-.meas tran knmax11 max v(kickn) from=3761.667n to=3996.667n
-.meas tran knmin11 min v(kickn) from=3761.667n to=3996.667n
-.meas tran kdmax11 max v(kickd) from=3761.667n to=3996.667n
-.meas tran kdmin11 min v(kickd) from=3761.667n to=3996.667n
-.meas tran kpmax12 max v(kickp) from=4095.000n to=4330.000n
-.meas tran kpmin12 min v(kickp) from=4095.000n to=4330.000n
-.meas tran knmax12 max v(kickn) from=4095.000n to=4330.000n
-.meas tran knmin12 min v(kickn) from=4095.000n to=4330.000n
-.meas tran kdmax12 max v(kickd) from=4095.000n to=4330.000n
-.meas tran kdmin12 min v(kickd) from=4095.000n to=4330.000n
-.meas tran kpmax14 max v(kickp) from=4761.667n to=4996.667n
-.meas tran kpmin14 min v(kickp) from=4761.667n to=4996.667n
-.meas tran knmax14 max v(kickn) from=4761.667n to=4996.667n
-.meas tran knmin14 min v(kickn) from=4761.667n to=4996.667n
-.meas tran kdmax14 max v(kickd) from=4761.667n to=4996.667n
-.meas tran kdmin14 min v(kickd) from=4761.667n to=4996.667n
-.meas tran kpmax15 max v(kickp) from=5095.000n to=5330.000n
-.meas tran kpmin15 min v(kickp) from=5095.000n to=5330.000n
-.meas tran knmax15 max v(kickn) from=5095.000n to=5330.000n
-.meas tran knmin15 min v(kickn) from=5095.000n to=5330.000n
-.meas tran kdmax15 max v(kickd) from=5095.000n to=5330.000n
-.meas tran kdmin15 min v(kickd) from=5095.000n to=5330.000n
-.meas tran kpmax17 max v(kickp) from=5761.667n to=5996.667n
-.meas tran kpmin17 min v(kickp) from=5761.667n to=5996.667n
-.meas tran knmax17 max v(kickn) from=5761.667n to=5996.667n
-.meas tran knmin17 min v(kickn) from=5761.667n to=5996.667n
-.meas tran kdmax17 max v(kickd) from=5761.667n to=5996.667n
-.meas tran kdmin17 min v(kickd) from=5761.667n to=5996.667n
-.meas tran kpmax18 max v(kickp) from=6095.000n to=6330.000n
-.meas tran kpmin18 min v(kickp) from=6095.000n to=6330.000n
-.meas tran knmax18 max v(kickn) from=6095.000n to=6330.000n
-.meas tran knmin18 min v(kickn) from=6095.000n to=6330.000n
-.meas tran kdmax18 max v(kickd) from=6095.000n to=6330.000n
-.meas tran kdmin18 min v(kickd) from=6095.000n to=6330.000n
-.meas tran kickback_mv param='1e3*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(kpmax1, -kpmin1), knmax1), -knmin1), kpmax2), -kpmin2), knmax2), -knmin2), kpmax4), -kpmin4), knmax4), -knmin4), kpmax5), -kpmin5), knmax5), -knmin5), kpmax7), -kpmin7), knmax7), -knmin7), kpmax8), -kpmin8), knmax8), -knmin8), kpmax11), -kpmin11), knmax11), -knmin11), kpmax12), -kpmin12), knmax12), -knmin12), kpmax14), -kpmin14), knmax14), -knmin14), kpmax15), -kpmin15), knmax15), -knmin15), kpmax17), -kpmin17), knmax17), -knmin17), kpmax18), -kpmin18), knmax18), -knmin18)'
-.meas tran kickback_diff_mv param='1e3*max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(kdmax1, -kdmin1), kdmax2), -kdmin2), kdmax4), -kdmin4), kdmax5), -kdmin5), kdmax7), -kdmin7), kdmax8), -kdmin8), kdmax11), -kdmin11), kdmax12), -kdmin12), kdmax14), -kdmin14), kdmax15), -kdmin15), kdmax17), -kdmin17), kdmax18), -kdmin18)'
-
-* ---------------------------------------------------------------------------
-* Power over every cycle
-* ---------------------------------------------------------------------------
-.meas tran idd avg i(vdut) from=100.000n to=6766.667n
-.meas tran power_uw param='-1e6*vdd*idd'
-
+* The decision instant is where the buffered latch output (SNB or SPB) falls
+* through mid-supply, and the kick is the input there against the input
+* 0.5 ns before P1 rises. The delay runs from P1 to the rising Q or QB of a
+* decision that changes the SR latch. Decisions are judged against the input
+* that each comparator saw.
 .control
 set num_threads=1
+echo "soa_window start"
+tran 0.05n 7.2u
+
+* A stopped run prints no figure, so every row fails
+let t_end = time[length(time) - 1]
+if t_end lt 7.19e-6
+  echo "transient stopped at $&t_end s"
+  quit
+end
+echo "soa_window end"
+
+let half = v(vdd_src)[0]/2
+let in_xcmp = v(op) - v(on)
+let in_xfree = v(inp) - v(inn)
+let snb_xcmp = v(xcmp.snb)
+let spb_xcmp = v(xcmp.spb)
+let snb_xfree = v(xfree.snb)
+let spb_xfree = v(xfree.spb)
+let errors = 0
+let kick_small_xcmp = 0
+let kick_large_xcmp = 0
+let kick_small_xfree = 0
+let kick_large_xfree = 0
+let delay_worst = 0
+let delay_3uv_worst = 0
+
+foreach dut xcmp xfree
+  let held_before = 0
+
+  foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
+
+    * P1 edge, the input just before it, and the held decision
+    let clock_at = ($k + 1)*333.333e-9
+    let hold_at = clock_at + 150e-9
+    let t_edge = -1
+    meas tran t_edge when v(p1)=$&half rise=1 td=$&clock_at > /dev/null
+    let before_at = t_edge - 0.5e-9
+    let in_before = 0
+    let q_hold = -1
+    let qb_hold = -1
+    meas tran in_before find in_$dut at=$&before_at > /dev/null
+    meas tran q_hold find v(q_$dut) at=$&hold_at > /dev/null
+    meas tran qb_hold find v(qb_$dut) at=$&hold_at > /dev/null
+    let t_decision = -1
+    if in_before gt 0
+      meas tran t_decision when snb_$dut=$&half fall=1 td=$&before_at > /dev/null
+    else
+      meas tran t_decision when spb_$dut=$&half fall=1 td=$&before_at > /dev/null
+    end
+
+    * Decision against the input that the comparator saw
+    let right = 0
+    if in_before gt 0
+      if q_hold gt 1.8*half & qb_hold lt 0.2*half
+        let right = 1
+      end
+    else
+      if qb_hold gt 1.8*half & q_hold lt 0.2*half
+        let right = 1
+      end
+    end
+    if t_edge lt clock_at | t_decision lt t_edge | t_decision gt hold_at
+      let right = 0
+    end
+    let held = q_hold gt half
+
+    if right eq 0
+      let errors = errors + 1
+      echo "$dut cycle $k input $&in_before wrong or late"
+    else
+      let in_decision = 0
+      meas tran in_decision find in_$dut at=$&t_decision > /dev/null
+      let kick = abs(in_decision - in_before)
+      if abs(in_before) lt 5e-3 & kick gt kick_small_$dut
+        let kick_small_$dut = kick
+      end
+      if abs(in_before) gt 5e-3 & kick gt kick_large_$dut
+        let kick_large_$dut = kick
+      end
+
+      * Delay where Q or QB rises
+      let delay = 0
+      if held ne held_before
+        let t_output = -1
+        if held eq 1
+          meas tran t_output when v(q_$dut)=$&half rise=1 td=$&before_at > /dev/null
+        else
+          meas tran t_output when v(qb_$dut)=$&half rise=1 td=$&before_at > /dev/null
+        end
+        let delay = t_output - t_edge
+        if t_output lt t_decision | t_output gt hold_at
+          let errors = errors + 1
+          echo "$dut cycle $k output late"
+        end
+      end
+      if abs(in_before) gt 0.7e-3 & abs(in_before) lt 1.5e-3 & delay gt delay_worst
+        let delay_worst = delay
+      end
+      if abs(in_before) lt 10e-6 & delay gt delay_3uv_worst
+        let delay_3uv_worst = delay
+      end
+      echo "$dut cycle $k input $&in_before kick $&kick delay $&delay"
+    end
+    let held_before = held
+  end
+end
+
+let kickback_mv = 1e3*kick_small_xcmp
+let kickback_large_mv = 1e3*kick_large_xcmp
+let delay_ns = 1e9*delay_worst
+let delay_3uv_ns = 1e9*delay_3uv_worst
+meas tran idd avg i(vdut) from=333.333n to=7.2u > /dev/null
+let power_uw = -1e6*2*half*idd
+echo "decision_errors = $&errors"
+echo "kickback_mv = $&kickback_mv"
+echo "kickback_large_mv = $&kickback_large_mv"
+echo "delay_ns = $&delay_ns"
+echo "delay_3uv_ns = $&delay_3uv_ns"
+echo "power_uw = $&power_uw"
+
+* SOA pairs of the comparators' own devices, counted in this run's log
+shell grep -q "^soa_window end" run.log || echo "soa_pairs = 1000000"
+shell sed -n "/^Initial Transient Solution/,/^soa_window end/p" run.log | grep "exceeded" | grep -e "[.]xcmp[.]" -e "[.]xfree[.]" | sed -e "s/^[^ ]* //" -e "s/: PSP103VA: .* / /" | sort -u | wc -l | sed "s/^/soa_pairs = /"
+quit
 .endc
 
 .end

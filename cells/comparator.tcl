@@ -1,41 +1,50 @@
 # ---------------------------------------------------------------------------
-# comparator.tcl  StrongARM comparator with NAND SR latch
+# comparator.tcl  preamplifier, StrongARM latch and NAND SR latch
 # ---------------------------------------------------------------------------
-cell comparator "StrongARM comparator with NAND SR latch"
+cell comparator "Preamplifier, StrongARM latch and NAND SR latch"
 pin io  VDD VSS
 pin in  INP INN CLK
 pin out Q QB
 
 # ---------------------------------------------------------------------------
-# Input pair and tail
+# Preamplifier
 # ---------------------------------------------------------------------------
-nmos MINP  FN   INP TAIL VSS  4u   2u    2 "input pair, 4/2 um for 1.4 mV sigma each, low VTH at 0.54 V"
-nmos MINN  FP   INN TAIL VSS  4u   2u    2 "input pair, 4/2 um for 1.4 mV sigma each, low VTH at 0.54 V"
-nmos MTAIL TAIL CLK SINK VSS  0.5u 0.13u 1 "tail switch, short so it injects little"
-nmos MSINK SINK VDD VSS  VSS  0.3u 8u    1 "tail limit, 3 uA at tt stretches integration and kickback"
+# The latch's kick lands on AP and AN. Only the overlap capacitance of MPA1
+# and MPA2 carries it on to the integrator, which never sees the latch's
+# drains swing.
+nmos MPA1  AN   INP  PT   VSS 4u   2u    2 "input pair, 8 um2 for 1.4 mV sigma each, low VTH at 0.54 V"
+nmos MPA2  AP   INN  PT   VSS 4u   2u    2 "input pair, 8 um2 for 1.4 mV sigma each, low VTH at 0.54 V"
+nmos MPT   PT   VDD  VSS  VSS 0.5u 4u    1 "tail in triode from VDD on its gate, 6.6 to 11 uA over corners"
+pmos MLD1  AN   AN   VDD  VDD 6u   1u    1 "diode load, wide for weak inversion, AN at 0.59 V at ss_cold"
+pmos MLD2  AP   AP   VDD  VDD 6u   1u    1 "diode load, wide for weak inversion, AP at 0.59 V at ss_cold"
+pmos MLX1  AN   AP   VDD  VDD 4.2u 1u    1 "cross load, 0.7 of the diode, gain 4.3 to 4.7 without hysteresis"
+pmos MLX2  AP   AN   VDD  VDD 4.2u 1u    1 "cross load, 0.7 of the diode, gain 4.3 to 4.7 without hysteresis"
 
 # ---------------------------------------------------------------------------
-# Cross-coupled latch
+# StrongARM latch
 # ---------------------------------------------------------------------------
-nmos MLN1 SN SP FN  VSS 1u 0.5u 1 "NMOS latch, 0.6 mV input-referred sigma per pair"
-nmos MLN2 SP SN FP  VSS 1u 0.5u 1 "NMOS latch, 0.6 mV input-referred sigma per pair"
-pmos MLP1 SN SP VDD VDD 1u 0.5u 1 "PMOS latch, 0.1 to 0.5 mV input-referred sigma per pair"
-pmos MLP2 SP SN VDD VDD 1u 0.5u 1 "PMOS latch, 0.1 to 0.5 mV input-referred sigma per pair"
+# SN and SP must split before either falls to the buffers' threshold. With a
+# 1/0.13 um tail and a 1/0.25 um PMOS latch both sagged to 0.6 V at ff_hot
+# first, and the SR latch's state reached the decision as 3.8 uV of
+# hysteresis.
+nmos MINP  FN   AP   TAIL VSS 2u   0.5u  1 "latch input, its 3.9 mV sigma divided by the preamplifier gain"
+nmos MINN  FP   AN   TAIL VSS 2u   0.5u  1 "latch input, its 3.9 mV sigma divided by the preamplifier gain"
+nmos MTAIL TAIL CLK  VSS  VSS 0.5u 0.5u  1 "clocked tail, long so the pair integrates before the latch regenerates"
+nmos MLN1  SN   SP   FN   VSS 1u   0.25u 1 "NMOS latch"
+nmos MLN2  SP   SN   FP   VSS 1u   0.25u 1 "NMOS latch"
+pmos MLP1  SN   SP   VDD  VDD 2u   0.13u 1 "PMOS latch, strong so SN and SP split near VDD"
+pmos MLP2  SP   SN   VDD  VDD 2u   0.13u 1 "PMOS latch, strong so SN and SP split near VDD"
 
 # ---------------------------------------------------------------------------
 # Precharge
 # ---------------------------------------------------------------------------
-# Each output node charges through its own limiter. With one limiter shared
-# by all four nodes the high output sagged to 0.8 V at tt while they
-# equalised, too close to the buffer threshold for a latch that must hold
-# through reset.
-pmos MPRESN SN    CLK LIMSN VDD 0.3u 0.13u 1 "output precharge switch, short so it injects little"
-pmos MPRESP SP    CLK LIMSP VDD 0.3u 0.13u 1 "output precharge switch, short so it injects little"
-pmos MLIMSN LIMSN VSS VDD   VDD 0.3u 8u    1 "output precharge limit, slow rise keeps kickback low"
-pmos MLIMSP LIMSP VSS VDD   VDD 0.3u 8u    1 "output precharge limit, slow rise keeps kickback low"
-pmos MPREFN FN    CLK PREF  VDD 0.3u 0.13u 1 "pair drain precharge switch"
-pmos MPREFP FP    CLK PREF  VDD 0.3u 0.13u 1 "pair drain precharge switch"
-pmos MLIMF  PREF  VSS VDD   VDD 0.3u 8u    1 "pair drain precharge limit, shared to equalise FN and FP"
+# Every precharged node has its own switch straight from VDD. Behind a series
+# current limit the switch's channel charge was trapped on the node when P1
+# rose, and pushed FN and FP to 1.74 V at ff_hot.
+pmos MPSN  SN   CLK  VDD  VDD 0.5u 0.13u 1 "output precharge"
+pmos MPSP  SP   CLK  VDD  VDD 0.5u 0.13u 1 "output precharge"
+pmos MPFN  FN   CLK  VDD  VDD 0.5u 0.13u 1 "drain precharge"
+pmos MPFP  FP   CLK  VDD  VDD 0.5u 0.13u 1 "drain precharge"
 
 # ---------------------------------------------------------------------------
 # SR latch
@@ -43,10 +52,15 @@ pmos MLIMF  PREF  VSS VDD   VDD 0.3u 8u    1 "pair drain precharge limit, shared
 # SN and SP drive buffers, not the NAND gates, so their load does not depend
 # on the state the latch holds. Driven directly, the Miller capacitance of
 # the NAND inputs gave more than 1 mV of hysteresis.
-stdcell buf_1   XBN {X SNB A SN} VDD VSS "isolates SN from the latch state"
-stdcell buf_1   XBP {X SPB A SP} VDD VSS "isolates SP from the latch state"
+stdcell buf_1   XBN {X SNB A SN}      VDD VSS "isolates SN from the latch state"
+stdcell buf_1   XBP {X SPB A SP}      VDD VSS "isolates SP from the latch state"
 stdcell nand2_1 XQ  {Y Q  A SNB B QB} VDD VSS "set side, Q rises when INP wins"
 stdcell nand2_1 XQB {Y QB A SPB B Q}  VDD VSS "reset side"
 
+# ---------------------------------------------------------------------------
+# Wire loads
+# ---------------------------------------------------------------------------
+wire CAN AN VSS 2f "preamplifier to latch route"
+wire CAP AP VSS 2f "preamplifier to latch route"
 wire CSN SN VSS 2f "latch to buffer route"
 wire CSP SP VSS 2f "latch to buffer route"
