@@ -137,12 +137,54 @@ order they were met.
    at tt and -0.01 to 0.17 LSB at ff_hot, and adc_dynamic at tt to 0.90 LSB.
 
 1.12 A repeated offset trial decided the other way
-   Cause: not found. In the whole sign-off run of 25 Dec 2026, mismatch
-   sample 23 of adc_offset decided trial 9 (a repeat of trial 1's input)
-   otherwise than trial 1, so the bench printed 1e6 mV for it. Trial 1
-   decides about 1.7 us after power-up; whether the bias had settled by then,
-   or the decision depends on the previous conversion, was not checked.
-   Fix: none yet; offset_sigma stands in signoff/pending.
+   Cause: a threshold within 50 uV of the repeated input. In the whole
+   sign-off run of 25 Dec 2026, mismatch sample 23 of the old adc_offset
+   decided its first trial (input word 128, 0.117 mV) low and the repeat of
+   that input high, so the bench printed 1e6 mV. A rerun of that deck with
+   its waveforms saved (run s23/c) shows OUTP - OUTN before the bit-7
+   decision at 91.6 uV in the first trial, decided low, and at 44.0 uV in
+   the repeat, decided high: the comparator's threshold moved by about
+   50 uV (0.01 LSB) between the two, with the previous decision or the
+   state 1.7 us after power-up, and this sample's threshold lay inside that
+   band. The old deck started from the settled state (run s23/b, the start
+   of 1.13 on the old circuit) decided the same two ways.
+   Fix: the new search voids a repeat that decides otherwise only when the
+   first input lies outside the final bracket (+-0.59 mV of the threshold
+   found), where a memory that large would move the offset figure;
+   tests/cases/search_sim holds both cases.
+
+1.13 Converter benches did not start from the settled state
+   Cause: under uic the kit's MIM capacitors and MOS gates start from
+   internal nodes (node 1 behind 55 mohm, the gate node behind the gate
+   resistance) at zero, so an .ic on the outer node is pulled down at once:
+   an .ic of 0.5 V on a 40/2 um gate read 0.13 V at the first time point.
+   The 50 ns supply ramp pulled VCM down through its 300 kohm divider, the
+   CMFB refresh capacitors drew on it, the empty array poured about 0.3 pC
+   into VX, and the OTA's bias lines took a period at ss_cold to charge while
+   its outputs ran to 1 V and took eight periods to come back. At the first
+   sample VCM was 9 mV low and VX 4 mV high, and int_step at ss_cold saw its
+   output common mode 38 mV high.
+   Fix: the supply is at its working level from the start; the VCM divider
+   is 75 kohm a half (0.23 us with its decoupling, and under 2 mV of sag
+   from the CMFB load); every bench starts from an operating point in which
+   only the nodes without a DC path are held (boost gates of the switches on
+   in reset, the array, the OTA outputs and the CMFB control node). The
+   start errors at the first sample are now below 0.3 mV and 0.01 % (int_step,
+   all three corners), and the output common mode is within 8 mV of its
+   settled value.
+
+1.14 int_step ran twice
+   Cause: in batch mode ngspice runs a deck's .control section and then its
+   .tran line, and d_cosim refuses a second run, so the second transient ran
+   without a sequencer.
+   Fix: the control section runs the shared .tran itself and ends with quit.
+
+1.15 Looser charge tolerance cost accuracy at ss_cold
+   Cause: chgtol = 1e-14 took 30 % of the time points out of a conversion,
+   but it lets the integration error on femtofarad nodes grow to volts per
+   step; the 32 robustness inputs gave scattered errors of up to 2.3 LSB at
+   ss_cold against at most 0.8 LSB at tt and ff_hot.
+   Fix: chgtol stays at 1e-15.
 
 2 Blocks
 ========
@@ -202,12 +244,77 @@ order they were met.
    Fix: 10 um fingers throughout the OTA.
 
 2.13 OTA settling tail
-   Cause: a 1 mV tail with a 40 ns time constant, likely a pole-zero pair near
-   2 to 3 MHz; not found.
-   Fix: none yet; the step still settles in 72 ns at ss_cold.
+   Cause: a 1 mV tail with a 40 ns time constant, the gain boosters' doublet
+   near 2 to 3 MHz.
+   Fix: booster tails at IB/2 and 150 fF of differential compensation moved
+   the doublet above the loop crossover (2.16).
 
 2.14 Loop bench found a false operating point
    Cause: a search over 0 to 0.7 VDD converged to an output common mode of
    0.85 V at ss_cold.
    Fix: sweeps within 0.12 V of vbn, and the figure fails when the output
    common mode is more than 0.1 V from VCM.
+
+2.15 int_step read a tail as settled
+   Cause: the 0.1 % band was taken around the output at the end of the same
+   phase, so a tail still moving there passed; at ss_cold the bench read
+   91.7 ns where the tail ran on for another 13 ns.
+   Fix: the clock is held low from 5.85 periods so that the cycle-3 P2 runs
+   on to 2.35 us, the band is taken around that held value, and a packet more
+   than 0.25 LSB off VREF/2 fails the settling figure.
+
+2.16 P1 and autozero phase margins of 52 to 56 degrees
+   Cause: with the feedback factor near 1 the boosters' doublet sat at the
+   loop crossover. Twice the booster current made P1 worse (41 degrees), four
+   times gave 31 degrees.
+   Fix: 150 fF of differential load (two 75 fF units between the outputs,
+   facing opposite ways) with the booster tails at IB/2: P1 65 to 75 degrees
+   at every corner.
+
+2.17 Output common mode 16 mV high at ss_cold, 18 mV low at ff_hot
+   Cause: the fixed sinks ran in triode at an 87 mV drain at ss_cold, and the
+   switched-capacitor CMFB cannot correct the sink-gate offset that results.
+   A longer tail device (120/3 um) was tried and dropped: it ran at 2.7 IB
+   because longer channels have lower thresholds.
+   Fix: the CMFB sinks carry all of IB and the fixed sinks are gone, which
+   halves the error.
+
+2.18 ota_loop read a common-mode phase of -819 degrees
+   Cause: a bench constant r1 shared its name with capnet's chain node r1, so
+   the AC return current used that node's voltage.
+   Fix: the constant is rseries.
+
+2.19 Autozero loop margin of 18.5 degrees at ss_cold
+   Cause: the autozero transmission gate was 108 to 118 kohm at ss_cold,
+   where each device has under 0.1 V of overdrive at mid-supply; 60 degrees
+   needs at most 9.8 kohm at ss_cold and 2.2 kohm at ff_hot.
+   Fix: see the switch cells.
+
+
+2.20 Comparator drain nodes past 1.6 V
+   Cause: each precharge switch sat behind a 0.3/8 um current limit, so its
+   channel and overlap charge was trapped on FN and FP when P1 rose; they
+   reached 1.70 V at ff_hot.
+   Fix: every precharged node has its own 0.5/0.13 um PMOS straight from VDD.
+
+2.21 Comparator kickback of 2 to 3.6 mV on the integrator
+   Cause: after regeneration the losing drain node falls fast while cut from
+   its output, and the input pair's gate-drain capacitance puts that swing on
+   O+ and O- while the decision is made.
+   Fix: a static preamplifier ahead of the StrongARM latch, so only its
+   overlap capacitance reaches the integrator: at most 0.05 mV.
+
+2.22 Comparator hysteresis with a fast latch
+   Cause: with a 1/0.13 um tail and a 1/0.25 um PMOS latch, SN and SP both
+   sagged to 0.6 V at ff_hot before splitting, below the buffer threshold,
+   so the SR latch's state-dependent load reached the decision: the
+   thresholds moved 3.8 uV either way.
+   Fix: a 0.5/0.5 um tail and a 2/0.13 um PMOS latch.
+
+2.23 Comparator bench moved its held input
+   Cause: 1 Gohm paths from the gates to their outputs leaked charge onto the
+   held integrator gates after full-scale cycles (1 to 2 mV), and the default
+   reltol let the held charge drift 1.2 mV over the run.
+   Fix: the integrator's DC paths are 1 MH inductors, and the bench runs at
+   reltol = 1e-5; its SR latches start from .ic, since .nodeset left them
+   metastable.
