@@ -44,53 +44,26 @@ order they were met.
    transient; a testbench sequencer (benches/search.sv) around sar_ctrl sets
    the input word before each conversion.
 
-1.6 Timestep too small at P1 edges
-   Cause: with default abstol, vntol and chgtol, ngspice stopped at P1 edges
-   in 9 to 15 us of the static bench; reltol = 1e-4 made the operating point
-   fail instead.
-   Fix: abstol = 1e-10, vntol = 1e-5, chgtol = 1e-15 and rshunt = 1e12 with
-   Gear integration, in signoff/orochargesar.toml, and 1 ns edges on every
-   dac_bridge. The failure came back at 10 us of the static bench with 100 ps
-   bridge edges and went away with 1 ns edges (or with reltol = 1e-4, which
-   cost 60% more time).
-   It came back once more in adc_static at ss_cold, at 15.667 us (a CLK
-   edge, at both 0.6 and 0.65 V input common mode), 'cause unrecorded',
-   which ngspice prints when no node failed to converge. Attempts, each a
-   whole adc_static run at ss_cold: itl4 = 50 and reltol = 1e-4 stopped at
-   the same time point, maxord = 1 crashed ngspice. A copy of the deck with
-   a 0.1 ns first step ran through that edge. With the smaller reference
-   switches (1.11) the stop moved to 28.342 us at ss_cold and appeared at
-   8.000 us at ff_hot, both with the 1 ns first step.
-   The following table gives whole adc_static runs of this circuit, by first
-   step and largest step ("stop" gives the time of the stop).
-
-   ============  ===========  ===========  ===========  ================
-   steps         tt           ss_cold      ff_hot       ss_cold, 0.65 V
-   ============  ===========  ===========  ===========  ================
-   1 ns, 10 ns   0.74 LSB     stop 28.3us  stop 8.0us   1.17 LSB
-   0.25, 10 ns   0.74 LSB     1.31 LSB     stop 8.0us   1.17 LSB
-   0.25, 5 ns    stop 5.0us   stop 32.3us  0.74 LSB     1.17 LSB
-   0.1, 10 ns    stop 9.3us   1.31 LSB     stop 8.0us   not run
-   ============  ===========  ===========  ===========  ================
-
-   Copies of the ff_hot run with trap integration, or with gmin = 1e-11,
-   stopped at the same 8.000 us, the start of a CLK rise; one with that CLK
-   edge 0.24 ns later ran to the end with the same codes as the 5 ns run.
-   Each stop lies at or just after a clock edge, no node is named, and the
-   same circuit runs through the same edge with other step settings, so no
-   circuit fault was found behind it; the cause inside ngspice was not
-   found.
-   Fix: none complete. adc_static gives a first step of 0.25 ns, the setting
-   under which three of its four runs complete; static_codes stands in
-   signoff/pending with the ff_hot figure of the 5 ns run.
-   The whole sign-off run of 25 Dec 2026 met the same stop in other benches:
-   adc_supply on mismatch samples 5 (36.3 us) and 9 (19.3 us), adc_offset on
-   samples 27 (8.0 us) and 30 (2.0 us), and adc_power at 8.0 us, where
-   ngspice named node vdd. Each sample stops at the same time point in
-   every run, so the stops are repeatable. A copy of the adc_power run with
-   a 5 ns largest step ran to the end (123.7 uW), one with a 0.25 ns first
-   step as well stopped at 2.3 us; adc_power now gives 5 ns. The mismatch
-   rows stand in signoff/pending with the figures of the samples that ran.
+1.6 Timestep too small at clock edges
+   Cause: a Newton attempt at a clock or P1 edge runs away in the kit's
+   PSP103, which has no voltage limiting, to NaN, and ngspice-45 retries from
+   that NaN until the step reaches its floor; 'cause unrecorded' is printed
+   because NaN names no node. Which run stops depends on the whole step
+   history, so the step settings once chosen deck by deck (first step 0.25
+   or 1 ns, largest 5 or 10 ns) only moved the stops: the whole sign-off run
+   of 25 Dec 2026 stopped 5 of its 62 runs, each at or just after a clock
+   edge. In the ff_hot adc_static deck that stopped at 8.000 us the step
+   into the edge was 7.5 ns long; a 1 ns largest step, or two extra
+   breakpoints 1 and 2 ns ahead of every clock edge, ran through it, while a
+   clock drawn as ten 0.1 ns segments per edge stopped at the same time
+   point.
+   Fix: one run line in benches/converter.inc for every converter bench, a
+   0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15 from
+   the configuration (1.15). make robustness (32 inputs at three corners,
+   twelve runs) stopped none at this setting, and 1 of 12 with chgtol =
+   1e-14. Twelve runs are not a proof: the stop count of every later
+   whole run is kept in the README. A conversion costs 156 s of CPU at tt
+   on one quiet core, against 119 s with the old 10 ns largest step.
 
 1.7 Probes of OUTP and OUTN broke the run
    Cause: a B source reading nodes inside sar_adc made the operating point and
@@ -179,11 +152,14 @@ order they were met.
    without a sequencer.
    Fix: the control section runs the shared .tran itself and ends with quit.
 
-1.15 Looser charge tolerance cost accuracy at ss_cold
-   Cause: chgtol = 1e-14 took 30 % of the time points out of a conversion,
-   but it lets the integration error on femtofarad nodes grow to volts per
-   step; the 32 robustness inputs gave scattered errors of up to 2.3 LSB at
-   ss_cold against at most 0.8 LSB at tt and ff_hot.
+1.15 A looser charge tolerance stopped a run
+   Cause: chgtol = 1e-14 takes 30 % of the time points out of a conversion
+   (116 s against 156 s of CPU for one conversion), but it lets the step
+   grow through fast edges on femtofarad nodes. With the 0.5 ns largest step,
+   make robustness stopped 1 of its 12 runs (tt, set 2, at 13.34 us, 6.5 ns
+   after a clock edge, where P1 rises) and chgtol = 1e-15 stopped none of the
+   same 12; the codes of the runs that both finished differed in one
+   conversion by one code.
    Fix: chgtol stays at 1e-15.
 
 2 Blocks
