@@ -294,3 +294,15 @@ order they were met.
    Fix: the integrator's DC paths are 1 MH inductors, and the bench runs at
    reltol = 1e-5; its SR latches start from .ic, since .nodeset left them
    metastable.
+
+2.24 Packet 3 a whole LSB short at ss_cold
+   Cause: make robustness gave a sawtooth of code errors at ss_cold, up to
+   2.3 LSB, jumping at every code where bit 5 turns on; the eight static_codes
+   inputs had missed it. The packets bench at ss_cold put packet 3 at
+   -0.97 LSB: the positive chain's third share sits near 0.52 V, where at
+   1.08 V and -40 C neither device of the 0.3/0.6 um sharing gate has any
+   overdrive, so the share did not finish within P1.
+   Fix: sharing gates of 0.6/1.2 um. Packets at ss_cold are then within
+   0.18 LSB; at ff_hot the largest (packet 7) grows from about 0.2 to
+   0.28 LSB with the extra charge and leakage. 1.5 times the width still
+   left packet 3 at -0.22 LSB, and four times gave 0.40 LSB at ss_cold.
