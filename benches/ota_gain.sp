@@ -33,7 +33,7 @@ vazb azb 0 pwl(0 0 2.2517u 0 2.2527u {vdd})
 vxr  xr  0 pwl(0 {vdd} 2.2567u {vdd} 2.2577u 0)
 vxrb xrb 0 pwl(0 0 2.2567u 0 2.2577u {vdd})
 
-x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b ota
+x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b vc vc ota
 
 * ---------------------------------------------------------------------------
 * Integrator network and loads

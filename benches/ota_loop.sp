@@ -34,7 +34,15 @@ vrsb  rsb 0 {vdd}
 vcr   cr  0 0
 vcrb  crb 0 {vdd}
 
-x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b ota
+x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b vcs vcg ota
+
+* ---------------------------------------------------------------------------
+* CMFB loop break between the sense and gate pins
+* ---------------------------------------------------------------------------
+* The series source joins VCS and VCG at DC, so the control node is one node
+* as in the core.
+vcmi vcg vcs dc 0 ac 0
+icmi 0   vcg dc 0 ac 0
 
 * ---------------------------------------------------------------------------
 * Output probes, one per side
@@ -108,20 +116,7 @@ rxn  xn  vx 1e9
 rr1  r1  vx 1e9
 rr3  r3  vx 1e9
 vcf  vcf 0 dc 0.3
-rcf  vcf x1.vc 1e9
-
-* ---------------------------------------------------------------------------
-* Common-mode probes across the 55 mohm series resistor of each CMFB capacitor
-* ---------------------------------------------------------------------------
-* A current 1/0.055 A across that resistor is a 1 V source in series with it,
-* between the control node and the capacitor. The refresh branches are cut
-* behind their phase 2 switches, past about 2 fF of junction, which is left
-* on the return side.
-izm1 x1.xcm1.1 x1.vc dc 0 ac 0
-izm2 x1.xcm2.1 x1.vc dc 0 ac 0
-izr1 x1.xcr1.1 x1.rbp dc 0 ac 0
-izr2 x1.xcr2.1 x1.rbn dc 0 ac 0
-izc  0 x1.vc dc 0 ac 0
+rcf  vcf vcg 1e9
 
 .control
 set noaskquit
@@ -134,8 +129,6 @@ set failed = 0
 set switch_kohm = 0
 set az_control1 = 0
 set az_control2 = 0
-let rseries = 0.055
-set iz = 18.1818
 
 * ---------------------------------------------------------------------------
 * Configurations
@@ -237,7 +230,7 @@ foreach case 1 2 3 4 5 6
   set hi = "$&top"
   destroy all
   dc vcf $lo $hi 1m
-  let err = (v(op) + v(on))/2 - v(x1.vc) - v(vcm) + v(x1.vbn)
+  let err = (v(op) + v(on))/2 - v(vcg) - v(vcm) + v(x1.vbn)
   let vcsol = -1
   meas dc vcsol when err=0 cross=1
   let lo2 = vcsol - 0.002
@@ -246,7 +239,7 @@ foreach case 1 2 3 4 5 6
   set hi = "$&hi2"
   destroy all
   dc vcf $lo $hi 10u
-  let err = (v(op) + v(on))/2 - v(x1.vc) - v(vcm) + v(x1.vbn)
+  let err = (v(op) + v(on))/2 - v(vcg) - v(vcm) + v(x1.vbn)
   let vcsol = -1
   meas dc vcsol when err=0 cross=1
   set mids = "$&vcsol"
@@ -296,27 +289,16 @@ foreach case 1 2 3 4 5 6
   alter @ipn[acmag] = 0
   destroy all
 
-  * Common-mode loop, voltage then current injection at the control node
-  alter @izm1[acmag] = $iz
-  alter @izm2[acmag] = $iz
-  if $phase = 2
-    alter @izr1[acmag] = $iz
-    alter @izr2[acmag] = $iz
-  end
+  * Common-mode loop, voltage then current injection between VCG and VCS
+  alter @vcmi[acmag] = 1
   ac dec 40 1e4 1e10
-  let tv = -(v(x1.vc) - 1)/v(x1.vc)
-  alter @izm1[acmag] = 0
-  alter @izm2[acmag] = 0
-  alter @izr1[acmag] = 0
-  alter @izr2[acmag] = 0
-  alter @izc[acmag] = 1
+  let tv = -v(vcs)/v(vcg)
+  alter @vcmi[acmag] = 0
+  alter @icmi[acmag] = 1
   ac dec 40 1e4 1e10
   let f_cm = -1
   let ph_cm = -999
-  let iret = (2*v(x1.vc) - v(x1.xcm1.1) - v(x1.xcm2.1))/rseries
-  if $phase = 2
-    let iret = iret + (v(x1.rbp) - v(x1.xcr1.1) + v(x1.rbn) - v(x1.xcr2.1))/rseries
-  end
+  let iret = i(vcmi)
   let ti = iret/(1 - iret)
   let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
   let tdb = db(t)
@@ -326,7 +308,7 @@ foreach case 1 2 3 4 5 6
   let pm = 180 + ph_cm
   set pmc = "$&pm"
   set fcm = "$&f_cm"
-  alter @izc[acmag] = 0
+  alter @icmi[acmag] = 0
   destroy all
 
   echo "case $name phase=$phase vincm=$vincms out_cm=$ocms gate_cm=$gcms ib_ua=$ibs pm_dm=$pmd f_dm=$fdm pm_cm=$pmc f_cm=$fcm"

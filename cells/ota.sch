@@ -18,6 +18,8 @@ C {ipin.sym} 0 180 0 0 {name=p9 lab=P1}
 C {ipin.sym} 0 210 0 0 {name=p10 lab=P1B}
 C {ipin.sym} 0 240 0 0 {name=p11 lab=P2}
 C {ipin.sym} 0 270 0 0 {name=p12 lab=P2B}
+C {opin.sym} 0 300 0 0 {name=p13 lab=VCS}
+C {ipin.sym} 0 330 0 0 {name=p14 lab=VCG}
 C {sym/nmos_lv.sym} 400 0 0 0 {name=MB0 w=40u l=2u ng=4 model=sg13_lv_nmos as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 420.0 -30.0 0 0 {name=l1 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 380.0 0.0 0 0 {name=l2 sig_type=std_logic lab=vbn}
@@ -152,13 +154,13 @@ C {lab_pin.sym} 1980.0 780.0 0 0 {name=l88 sig_type=std_logic lab=VSS}
 T {NMOS cascode, IB, small gate for a fast booster} 1880 840 0 0 0.2 0.2 {}
 C {sym/nmos_lv.sym} 2480 780 0 0 {name=MC1 w=40u l=2u ng=4 model=sg13_lv_nmos as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 2500.0 750.0 0 0 {name=l89 sig_type=std_logic lab=sinkn}
-C {lab_pin.sym} 2460.0 780.0 0 0 {name=l90 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2460.0 780.0 0 0 {name=l90 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 2500.0 810.0 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2500.0 780.0 0 0 {name=l92 sig_type=std_logic lab=VSS}
 T {CMFB sink, all of IB, which halves the output common-mode error} 2400 840 0 0 0.2 0.2 {}
 C {sym/nmos_lv.sym} 3000 780 0 0 {name=MC2 w=40u l=2u ng=4 model=sg13_lv_nmos as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {lab_pin.sym} 3020.0 750.0 0 0 {name=l93 sig_type=std_logic lab=sinkp}
-C {lab_pin.sym} 2980.0 780.0 0 0 {name=l94 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2980.0 780.0 0 0 {name=l94 sig_type=std_logic lab=VCG}
 C {lab_pin.sym} 3020.0 810.0 0 0 {name=l95 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020.0 780.0 0 0 {name=l96 sig_type=std_logic lab=VSS}
 T {CMFB sink, all of IB} 2920 840 0 0 0.2 0.2 {}
@@ -327,11 +329,11 @@ C {lab_pin.sym} 1960.0 2050.0 0 0 {name=l203 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 1960.0 2110.0 0 0 {name=l204 sig_type=std_logic lab=OP}
 T {75 fF, bottom plate on the other output} 1880 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2480 2080 0 0 {name=CM1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2480.0 2050.0 0 0 {name=l205 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 2480.0 2050.0 0 0 {name=l205 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 2480.0 2110.0 0 0 {name=l206 sig_type=std_logic lab=OP}
 T {sense, 50 fF} 2400 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3000 2080 0 0 {name=CM2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 3000.0 2050.0 0 0 {name=l207 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 3000.0 2050.0 0 0 {name=l207 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 3000.0 2110.0 0 0 {name=l208 sig_type=std_logic lab=ON}
 T {sense, 50 fF} 2920 2140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 2340 0 0 {name=CR1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
@@ -375,7 +377,7 @@ T {join the output} 320 2660 0 0 0.2 0.2 {}
 C {sym/nmos_lv.sym} 920 2600 0 0 {name=MS4 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 940.0 2570.0 0 0 {name=l233 sig_type=std_logic lab=rbp}
 C {lab_pin.sym} 900.0 2600.0 0 0 {name=l234 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 940.0 2630.0 0 0 {name=l235 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 940.0 2630.0 0 0 {name=l235 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 940.0 2600.0 0 0 {name=l236 sig_type=std_logic lab=VSS}
 T {join the control node} 840 2660 0 0 0.2 0.2 {}
 C {sym/nmos_lv.sym} 1440 2600 0 0 {name=MS5N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
@@ -411,6 +413,6 @@ T {join the output} 320 2920 0 0 0.2 0.2 {}
 C {sym/nmos_lv.sym} 920 2860 0 0 {name=MS8 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 940.0 2830.0 0 0 {name=l257 sig_type=std_logic lab=rbn}
 C {lab_pin.sym} 900.0 2860.0 0 0 {name=l258 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 940.0 2890.0 0 0 {name=l259 sig_type=std_logic lab=vc}
+C {lab_pin.sym} 940.0 2890.0 0 0 {name=l259 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 940.0 2860.0 0 0 {name=l260 sig_type=std_logic lab=VSS}
 T {join the control node} 840 2920 0 0 0.2 0.2 {}

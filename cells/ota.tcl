@@ -7,6 +7,8 @@ pin io  VDD VSS
 pin in  GP GN
 pin out OP ON
 pin in  VCM IB P1 P1B P2 P2B
+pin out VCS
+pin in  VCG
 
 # ---------------------------------------------------------------------------
 # Bias
@@ -41,8 +43,8 @@ pmos MP3   ON   gpn  foldn VDD 20u 0.5u 2  "PMOS cascode, IB, small gate for a f
 pmos MP4   OP   gpp  foldp VDD 20u 0.5u 2  "PMOS cascode, IB, small gate for a fast booster"
 nmos MN3   ON   gcn  sinkn VSS 20u 0.5u 2  "NMOS cascode, IB, small gate for a fast booster"
 nmos MN4   OP   gcp  sinkp VSS 20u 0.5u 2  "NMOS cascode, IB, small gate for a fast booster"
-nmos MC1   sinkn vc  VSS  VSS 40u  2u   4  "CMFB sink, all of IB, which halves the output common-mode error"
-nmos MC2   sinkp vc  VSS  VSS 40u  2u   4  "CMFB sink, all of IB"
+nmos MC1   sinkn VCG VSS  VSS 40u  2u   4  "CMFB sink, all of IB, which halves the output common-mode error"
+nmos MC2   sinkp VCG VSS  VSS 40u  2u   4  "CMFB sink, all of IB"
 
 # ---------------------------------------------------------------------------
 # NMOS cascode boosters
@@ -95,8 +97,11 @@ mim  CC2   ON   OP   7u 7u  "75 fF, bottom plate on the other output"
 # ---------------------------------------------------------------------------
 # Switched-capacitor CMFB
 # ---------------------------------------------------------------------------
-mim  CM1   vc   OP   5.7u 5.7u  "sense, 50 fF"
-mim  CM2   vc   ON   5.7u 5.7u  "sense, 50 fF"
+# The control node leaves the cell on two pins, VCS on the capacitor side and
+# VCG at the sink gates, so that a testbench can break the CMFB loop between
+# them. Every level above joins the two.
+mim  CM1   VCS  OP   5.7u 5.7u  "sense, 50 fF"
+mim  CM2   VCS  ON   5.7u 5.7u  "sense, 50 fF"
 mim  CR1   rbp  rtp  5.7u 5.7u  "refresh, 50 fF"
 mim  CR2   rbn  rtn  5.7u 5.7u  "refresh, 50 fF"
 
@@ -105,10 +110,10 @@ pmos MS1P  rtp  P1B  VCM  VDD 0.3u 0.13u 1 "refresh to VCM"
 nmos MS2   rbp  P1   vbn  VSS 0.3u 0.13u 1 "refresh to the nominal sink bias"
 nmos MS3N  rtp  P2   OP   VSS 0.3u 0.13u 1 "join the output"
 pmos MS3P  rtp  P2B  OP   VDD 0.3u 0.13u 1 "join the output"
-nmos MS4   rbp  P2   vc   VSS 0.3u 0.13u 1 "join the control node"
+nmos MS4   rbp  P2   VCS  VSS 0.3u 0.13u 1 "join the control node"
 nmos MS5N  rtn  P1   VCM  VSS 0.3u 0.13u 1 "refresh to VCM"
 pmos MS5P  rtn  P1B  VCM  VDD 0.3u 0.13u 1 "refresh to VCM"
 nmos MS6   rbn  P1   vbn  VSS 0.3u 0.13u 1 "refresh to the nominal sink bias"
 nmos MS7N  rtn  P2   ON   VSS 0.3u 0.13u 1 "join the output"
 pmos MS7P  rtn  P2B  ON   VDD 0.3u 0.13u 1 "join the output"
-nmos MS8   rbn  P2   vc   VSS 0.3u 0.13u 1 "join the control node"
+nmos MS8   rbn  P2   VCS  VSS 0.3u 0.13u 1 "join the control node"

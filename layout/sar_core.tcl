@@ -481,7 +481,7 @@ proc ota_plan {} {
         {10000 {vbn IB/1000 IB IB/1000 vbn IB/1000 IB IB/1000 vbn}}]
 
     row ota_n2 n [list \
-        [list 10000 [pairs VSS vc/2000 {sinkn sinkp sinkp sinkn}]] \
+        [list 10000 [pairs VSS VCG/2000 {sinkn sinkp sinkp sinkn}]] \
         {10000 {nb1 IB/1000 vbp IB/1000 nb1}} \
         {10000 {nb6 IB/1000 vcp}} \
         {10000 {vrn vrc/1000 vrc}}]
@@ -504,8 +504,8 @@ proc ota_plan {} {
         {10000 {dbp dbp/2000 VSS dbp/2000 gpp}}
         {300   {VCM P1/130 rtp P2/130 OP}}
         {300   {VCM P1/130 rtn P2/130 ON}}
-        {300   {vbn P1/130 rbp P2/130 vc}}
-        {300   {vbn P1/130 rbn P2/130 vc}}
+        {300   {vbn P1/130 rbp P2/130 VCS}}
+        {300   {vbn P1/130 rbn P2/130 VCS}}
     }
 
     row ota_p1 p [list \
@@ -529,20 +529,20 @@ proc ota_plan {} {
 
 # Capacitors: name, top plate, bottom plate, side (nm) and the row beside it
 set ota_caps {
-    CM1 vc  OP  5700 ota_n3
-    CM2 vc  ON  5700 ota_n3
+    CM1 VCS OP  5700 ota_n3
+    CM2 VCS ON  5700 ota_n3
     CR1 rbp rtp 5700 ota_n4
     CR2 rbn rtn 5700 ota_n4
     CC1 OP  ON  7000 ota_p1
     CC2 ON  OP  7000 ota_p2
 }
 
-set ota_ports {VDD VSS GP GN OP ON VCM IB P1 P1B P2 P2B}
+set ota_ports {VDD VSS GP GN OP ON VCM IB P1 P1B P2 P2B VCS VCG}
 
 # Trunk order: the folding nodes and the cascode loops first
 set ota_priority {
     foldn foldp gcn gcp gpn gpp sinkn sinkp GP GN OP ON tail dan dap dbn dbp
-    lsn lsp lsr vc
+    lsn lsp lsr VCS VCG
 }
 
 proc draw_ota {} {
@@ -571,7 +571,7 @@ proc draw_ota {} {
         if {$net in {VDD VSS} || ![info exists count($net)]} { continue }
         if {$count($net) > 1 || $net in $cap_nets || $net in $ota_ports} { add_unique nets $net }
     }
-    set quiet {foldn foldp OP ON GP GN vc P1 P2 P1B P2B}
+    set quiet {foldn foldp OP ON GP GN VCS VCG P1 P2 P1B P2B}
     assign_trunks $nets $ota_ports $ota_caps $quiet
 
     foreach name $plan(rows) {
