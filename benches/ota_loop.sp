@@ -118,6 +118,11 @@ rr3  r3  vx 1e9
 vcf  vcf 0 dc 0.3
 rcf  vcf vcg 1e9
 
+* Every operating point starts with the outputs at mid-supply. The drawn OTA
+* also has a DC state with the PMOS boosters at VSS and both outputs near
+* VDD, which ngspice reached from scratch on one extracted P1 case.
+.nodeset v(op)={vdd/2} v(on)={vdd/2}
+
 .control
 set noaskquit
 set pm_p2_worst = 180
