@@ -120,7 +120,8 @@ rcf  vcf vcg 1e9
 
 * Every operating point starts with the outputs at mid-supply. The drawn OTA
 * also has a DC state with the PMOS boosters at VSS and both outputs near
-* VDD, which ngspice reached from scratch on one extracted P1 case.
+* VDD, which ngspice reached from scratch in one extracted P1 case with a
+* bootstrapped autozero switch in place.
 .nodeset v(op)={vdd/2} v(on)={vdd/2}
 
 .control
