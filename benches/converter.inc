@@ -59,7 +59,7 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * the sink bias that the refresh gives it. That bias is 0.16 to 0.29 V from
 * ff_hot to ss_cold, and the estimate follows it with the supply to within
 * about 10 mV at the three corners; the CMFB takes out the rest.
-.ic v(xadc.outp)={vdd/2} v(xadc.outn)={vdd/2} v(xadc.xcore.xota.vc)={0.22+0.5*(1.2-vdd)}
+.ic v(xadc.outp)={vdd/2} v(xadc.outn)={vdd/2} v(xadc.xcore.vc)={0.22+0.5*(1.2-vdd)}
 
 * Start errors
 * The core current (the drop across RS), VCM and VX at the first sample,
