@@ -69,7 +69,7 @@ xwfb2 fb2 0 cparasitic c=5f
 * ---------------------------------------------------------------------------
 * Integrator holding its residue
 * ---------------------------------------------------------------------------
-xota  vdd 0 gp gn op on vcm ib p1 p1b p2 p2b ota
+xota  vdd 0 gp gn op on vcm ib p1 p1b p2 p2b vc vc ota
 
 xcip1 xp op cap_cmim w=14.1u l=14.1u m=1
 xcip2 xp op cap_cmim w=14.1u l=14.1u m=1
