@@ -11,7 +11,7 @@ C {iopin.sym} 0 -30 0 0 {name=p2 lab=B}
 C {ipin.sym} 0 0 0 0 {name=p3 lab=ON}
 C {ipin.sym} 0 30 0 0 {name=p4 lab=ONB}
 C {iopin.sym} 0 60 0 0 {name=p5 lab=VSS}
-C {sym/nmos_lv.sym} 400 0 0 0 {name=MS w=1u l=0.13u ng=1 model=sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sym/nmos_lv.sym} 400 0 0 0 {name=MN w=1u l=0.13u ng=1 model=sg13_lv_nmos as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 420.0 -30.0 0 0 {name=l1 sig_type=std_logic lab=A}
 C {lab_pin.sym} 380.0 0.0 0 0 {name=l2 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 420.0 30.0 0 0 {name=l3 sig_type=std_logic lab=B}

@@ -11,5 +11,6 @@ array set boot {
     about "Bootstrapped NMOS switch of the chain reference plates, Vgs = VDD"
     w     0.5u
     note  "switch, 1.6 kohm at ss_cold: charges 300 fF in 0.5 ns; a quarter of the released charge of 2 um"
+    drive A
 }
 source [file join [file dirname [info script]] swboot.tcl]
