@@ -14,7 +14,7 @@ pin out IN INB FL FLB XR XRB AZ AZB PR PRB SH SHB RF RFB RS RSB ST STB CR CRB
 # Without it those switches opened and closed again within a nanosecond, and
 # the quick reclosing pulled their boot capacitors' bottom plates below VSS.
 # KEEP ends at the falling edge of cycle 1, so the phases alone end the
-# track: autozero, X reset and input switches open on P2E, P2E + 0.2 ns and
+# track: autozero, X reset and input switches open on P2E, P2E + 0.4 ns and
 # P2, never on a logic edge.
 rppd RH P1 P1RC VSS 0.5u 60u 2 "105 kohm with 120 fF: 6.4 ns to mid-supply at ff_hot, bcs, twice the non-overlap"
 mim CH P1RC VSS 8.9u 8.9u "120 fF"
@@ -26,8 +26,8 @@ stdcell o21ai_1 UCH {A1 HOLD A2 P1H B1 CONV Y CONVB} VDD VSS "conversion level, 
 stdcell inv_1 UCHI {A CONVB Y CONVERTING} VDD VSS "one driver input"
 
 # Input pins
-# Every phase drives the kit gate's input next to its output (A, A1, B1 of
-# a221oi, B2 of a22oi) and the level the input next to the rail. A phase on
+# Every phase drives the kit gate's input next to its output (A, A1, and B1
+# of a221oi) and the level the input next to the rail. A phase on
 # the rail side left the node between the two devices floating at VSS, and
 # the phase's falling edge pushed it below VSS.
 
@@ -43,22 +43,31 @@ stdcell inv_1 UFLI {A FLB Y FL} VDD VSS "two bootstrap inputs"
 stdcell a221oi_1 UAZ {A1 P1 A2 TRACK B1 P2E B2 SAMPLE C1 TRACKING Y AZB} VDD VSS "two bootstrap inputs"
 stdcell inv_1 UAZI {A AZB Y AZ} VDD VSS "two bootstrap inputs"
 
-# X reset opens next, on P2E delayed by three cells
+# X reset opens next, on P2E delayed by four cells
 # The bootstrapped autozero switch opens about 60 ps after its drive falls, so
 # two cells no longer kept X reset behind it at ff_hot.
-stdcell buf_1 UXD1 {A P2E X P2EL1} VDD VSS "first of three"
+stdcell buf_1 UXD1 {A P2E X P2EL1} VDD VSS "first of four"
 stdcell buf_1 UXD2 {A P2EL1 X P2EL2} VDD VSS "second"
-stdcell buf_1 UXD3 {A P2EL2 X P2ED} VDD VSS "third, still 0.3 ns ahead of P2 at ff_hot"
+stdcell buf_1 UXD3 {A P2EL2 X P2EL3} VDD VSS "third"
+stdcell buf_1 UXD4 {A P2EL3 X P2ED} VDD VSS "fourth, X reset then opens 60 ps after autozero and 0.3 ns ahead of P2 at ff_hot"
 stdcell a221oi_1 UXR {A1 P1 A2 TRACK B1 P2ED B2 SAMPLE C1 TRACKING Y XRB} VDD VSS "two reset switches with dummies"
 stdcell inv_1 UXRI {A XRB Y XR} VDD VSS "two reset switches"
 
 # Chain precharge
-# Precharge and the reference drive take P1, so that a bootstrapped switch
-# held on by PRE from power-up still gets an off phase to charge its boot
-# capacitor; unboosted at ss_cold, C3 reached only 0.36 V in the first
-# conversion. The precharge now ends as P1 falls in cycle 2.
-stdcell nand2_1 UPRB {A P1 B PRE Y PRB} VDD VSS "complements and dummies of the precharge switches"
-stdcell inv_1 UPR {A PRB Y PR} VDD VSS "precharge switches of both chains"
+# PRE alone held the precharge switches on from power-up, so their boot
+# capacitors never charged; unboosted at ss_cold, C3 reached only 0.36 V in
+# the first conversion. HOLD, SAMPLE and P1H together cover every cycle from
+# 11 to 2 once the sequencer runs, so in operation the precharge is on without
+# a break and ends on the logic edge that starts cycle 3, as before. Out of
+# reset both levels are low, and the precharge waits for the first P1.
+# PR and PRB come from one node through one stage each: with PRB a stage
+# ahead of PR, C1's T-switch tied C1 to its BIAS for 0.1 ns at the end of the
+# precharge, and the first packet came out 0.35 LSB small at ff_hot.
+stdcell or2_1 UPRL {A SAMPLE B HOLD X PRLEVEL} VDD VSS "falling-edge levels of cycles 11 to 2"
+stdcell o21ai_1 UPRN {A1 PRLEVEL A2 P1H B1 PRE Y PRENB} VDD VSS "precharge enable, inverted"
+stdcell inv_1 UPRI {A PRENB Y PREN} VDD VSS "precharge enable"
+stdcell buf_1 UPR {A PREN X PR} VDD VSS "precharge switches of both chains"
+stdcell inv_1 UPRB {A PREN Y PRB} VDD VSS "their complements and dummies"
 
 # Sharing in P1
 stdcell nand2_1 USH {A P1 B SHARE Y SHB} VDD VSS "two sharing gates"
@@ -68,7 +77,7 @@ stdcell inv_1 USHI {A SHB Y SH} VDD VSS "two sharing gates"
 stdcell buf_1 URD1 {A P2 X P2D1} VDD VSS "first of two for the late rise"
 stdcell buf_1 URD2 {A P2D1 X P2D} VDD VSS "0.15 ns late rise at ff_hot"
 stdcell and2_1 URL {A P2D B P2 X P2L} VDD VSS "rises late, falls with P2 after the X plates opened on P2E"
-stdcell a22oi_1 URF {A1 P2L A2 DELIVER B1 PRE B2 P1 Y RFB} VDD VSS "reference drive of C2 and C4 plates"
+stdcell a21oi_1 URF {A1 P2L A2 DELIVER B1 PREN Y RFB} VDD VSS "reference drive of C2 and C4 plates"
 stdcell inv_1 URFI {A RFB Y RF} VDD VSS "reference drive of C2 and C4 plates"
 
 # X plates of C2 and C4 rest on VX except in delivery P2
