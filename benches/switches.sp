@@ -4,6 +4,10 @@
 * ---------------------------------------------------------------------------
 
 .param period = 333.333n
+
+* The kit's MOS models report each terminal pair beyond 1.6 V only when
+* SWSOA is set after the libraries, and they report it at every evaluation,
+* rejected Newton iterates included. The post step counts those lines.
 .param SWSOA  = 1
 
 * ---------------------------------------------------------------------------
@@ -86,13 +90,12 @@ xnet   vdd vss vref inp inn vx op on xp xn zp zn
 * On-resistance copies
 * ---------------------------------------------------------------------------
 * A flip switch and an autozero switch, driven by a drivers cell of their
-* own, carry a test current in place of their load. A bench source sets the
-* driven side through 100 ohm; a second source drives the far side through
-* a test resistor, first below and then above the driven side, so the
-* on-resistance is the change of the voltage across the switch over the change
-* of the current through the resistor. The flip copy's driven side follows OP
-* (top of the swing in the first conversion, bottom in the second); the
-* autozero copy's stands at VDD/2.
+* own, carry a test current in place of their load. A source sets the driven
+* side through 100 ohm, and a second source drives the far side through a
+* test resistor, first below and then above the driven side. The
+* on-resistance is the change of the voltage across the switch over the
+* change of the current through the resistor. The flip copy's driven side
+* follows OP, and the autozero copy's stands at VDD/2.
 xdrvm  vdd vss p1 p1b p2 p2e track sample keep conv hold pre share deliver q qb
 +      inm inbm flm flbm xrm xrbm azm azbm prm prbm shm shbm rfm rfbm rsm rsbm stm stbm crm crbm drivers
 
@@ -172,9 +175,9 @@ xcam2  ag vss cap_cmim w=10u l=10u
 .meas tran trk_bn2 find v(xnet.bn) at={16*period-1n}
 .meas tran track_error_mv param='1e3*max(max(abs(trk_bp1-vtop), abs(trk_bn1-vbot)), max(abs(trk_bp2-vbot), abs(trk_bn2-vtop)))'
 
-* Reference plates at the end of their phases: precharge (P1 of cycle 2) and
-* the first delivery (P2 of cycle 3)
-.meas tran ref_r3 find v(xnet.r3) at={4.5*period-1n}
+* Reference plates at the end of their phases: precharge (cycle 2) and the
+* first delivery (P2 of cycle 3)
+.meas tran ref_r3 find v(xnet.r3) at={5*period-1n}
 .meas tran ref_r2 find v(xnet.r2) at={6*period-1n}
 .meas tran ref_r4 find v(xnet.r4) at={6*period-1n}
 .meas tran ref_error_mv param='1e3*max(max(abs(ref_r3-vref), abs(ref_r2-vref)), abs(ref_r4))'

@@ -43,7 +43,7 @@ pmos MDP1 ONBN ONB VDD VDD 0.3u 0.5u 1 "slow inverter"
 nmos MDN1 ONBN ONB VSS VSS 0.3u 0.5u 1 "slow inverter"
 pmos MDP2 ONBD ONBN VDD VDD 0.3u 0.5u 1 "slow inverter"
 nmos MDN2 ONBD ONBN VSS VSS 0.3u 0.5u 1 "slow inverter"
-nmos MCD VSS ONBD VSS VSS 1u 1u 1 "gate capacitor, about 12 fF: 1 ns each way at ff_hot"
+nmos MCD VSS ONBD VSS VSS 1u 1u 1 "gate capacitor, about 12 fF: ONBD lags ONB by 0.4 ns at ff_hot and 0.6 ns at ss_cold"
 
 # Gate drive
 pmos M3 G GATEP TOP TOP 1u 0.13u 1 "lifts the switch gate to TOP; well on TOP"

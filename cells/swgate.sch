@@ -63,7 +63,7 @@ C {lab_pin.sym} 1460.0 230.0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420.0 260.0 0 0 {name=l32 sig_type=std_logic lab=ONBD}
 C {lab_pin.sym} 1460.0 290.0 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1460.0 260.0 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {gate capacitor, about 12 fF: 1 ns each way at ff_hot} 1360 320 0 0 0.2 0.2 {}
+T {gate capacitor, about 12 fF: ONBD lags ONB by 0.4 ns at ff_hot and 0.6 ns at ss_cold} 1360 320 0 0 0.2 0.2 {}
 C {sym/pmos_lv.sym} 1960 260 0 0 {name=M3 w=1u l=0.13u ng=1 model=sg13_lv_pmos as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {lab_pin.sym} 1980.0 290.0 0 0 {name=l35 sig_type=std_logic lab=G}
 C {lab_pin.sym} 1940.0 260.0 0 0 {name=l36 sig_type=std_logic lab=GATEP}
