@@ -20,8 +20,8 @@ all: netlist rtl synth layout
 schematics: $(SCHEMATICS)
 netlist: $(NETLISTS)
 
-# swref is the swboot table with a smaller switch.
-cells/swref.sch build/schematics/swref.sch: cells/swboot.tcl
+# swref and swgate are the swboot table with their own entries.
+cells/swref.sch build/schematics/swref.sch cells/swgate.sch build/schematics/swgate.sch: cells/swboot.tcl
 
 cells/%.sch: cells/%.tcl scripts/schematic.tcl
 	tclsh scripts/schematic.tcl $< $@

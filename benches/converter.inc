@@ -44,6 +44,7 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 .ic v(xadc.xcore.xnet.xinp.g)={vcm_in+vdd} v(xadc.xcore.xnet.xinn.g)={vcm_in+vdd}
 + v(xadc.xcore.xnet.xref2.g)={vref+vdd} v(xadc.xcore.xnet.xpre3.g)={vref+vdd}
 + v(xadc.xcore.xnet.xref4.g)={vdd}
++ v(xadc.xcore.xnet.xazp.g)={1.5*vdd} v(xadc.xcore.xnet.xazn.g)={1.5*vdd}
 
 * The array as the track phase leaves it: X and every resting X plate on VX,
 * Cint's other plates at the input common mode, Coff's at the OTA gates, and
