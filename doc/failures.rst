@@ -306,3 +306,52 @@ order they were met.
    0.18 LSB; at ff_hot the largest (packet 7) grows from about 0.2 to
    0.28 LSB with the extra charge and leakage. 1.5 times the width still
    left packet 3 at -0.22 LSB, and four times gave 0.40 LSB at ss_cold.
+
+2.25 Discharge cascode past the junction limit
+   Cause: the cascode M8 of the bootstrapped switch had its drain junction on
+   the substrate under the whole boosted gate: VDB 2.07 V at ff_hot (1.77 V
+   in swref).
+   Fix: M8 sits in an isolated p-well (the kit's isolbox, ring on VDD) tied
+   to its own source, which stays near VDD - Vth.
+
+2.26 Precharge switch VGD of 1.67 V at ff_hot
+   Cause: the boosted gate rose to VREF + VDD in 0.1 ns while C3 was still
+   near VSS.
+   Fix: M1 holds the bottom plate while the gate rises to VDD, and a weak
+   0.3/0.5 um M4 then raises it, so the far side charges while the gate
+   rises: VGD stays within 1.45 V.
+
+2.27 Bottom plates 0.5 V below VSS
+   Cause: switches reclosed 1 to 3 ns after short gaps of the drivers, and
+   at ss_cold M1 released the plate before the gate had risen. Long delay
+   inverters behind M1 also pushed their output 0.4 V below VSS with their
+   channel charge.
+   Fix: P1H, P1 held about 6 ns past its fall, bridges the gaps of the track
+   and flip levels, and M1's delay comes from a 12 fF gate capacitor behind
+   two short inverters.
+
+2.28 Kit driver cells at 1.61 V
+   Cause: P2E in the middle of a three-high stack of the and3 and nand3
+   delivery gates lifted the floating stack nodes to 1.61 V, and a phase on
+   a rail-side input pushed its stack node below VSS.
+   Fix: DELIVER and Q are combined first and P2E enters a two-input gate
+   next to its output; every phase drives the input next to the output.
+
+2.29 First packet 0.35 LSB small at ff_hot
+   Cause: PRB rose a stage ahead of PR and tied C1 to BIAS for 0.1 ns.
+   Fix: PR and PRB each come one stage from the same node. The precharge
+   enable also takes SAMPLE, HOLD or P1H, so the precharge switches open
+   once a cycle and their boost capacitors charge after the reset; before,
+   C3 reached only 0.36 V in the first conversion at ss_cold.
+
+2.30 Autozero opened after X reset at ff_hot
+   Cause: the bootstrapped autozero switch turns off 20 ps slower than the
+   transmission gate it replaced.
+   Fix: X reset waits four cells behind P2E, about 60 ps after autozero.
+
+2.31 SOA lines from rejected iterates
+   Cause: the kit's PSP103 prints a line for every evaluation past a limit,
+   and rejected Newton iterates reach 2 to 5 V on logic cells, so a run whose
+   accepted waveforms stay within 1.53 V (ff_hot) printed 3,000 to 100,000
+   such lines.
+   Fix: see the SOA row in signoff/pending.
