@@ -112,9 +112,12 @@ held. The following table lists the levels.
      - rising
      - 11
 
-The drivers combine them as follows. The AND of track and keep (and of conv
-and hold) holds a switch through the non-overlap gaps; keep ends a cycle
-early, so the phases alone end the track.
+The drivers combine them as follows. P1H is P1 held about 6 ns past its fall
+by an RC. The AND of track and keep or P1H (and of conv and hold or P1H)
+holds a switch through the non-overlap gaps; keep ends a cycle early, so the
+phases alone end the track. Every phase enters its gate next to the output,
+and DELIVER is combined with Q before P2E, so no stack node of a kit cell
+floats past a rail.
 
 .. list-table::
    :header-rows: 1
@@ -122,19 +125,19 @@ early, so the phases alone end the track.
    * - Switches
      - Gate
    * - input (bootstrapped)
-     - track P1 + sample P2 + track keep
+     - track P1 + sample P2 + track (keep + P1H)
    * - flip (bootstrapped)
-     - conv P1 + hold P2 + conv hold
-   * - autozero (transmission gate)
-     - track P1 + sample P2E + track keep
+     - conv P1 + hold P2 + conv (hold + P1H)
+   * - autozero (bootstrapped, boost from the OTA output)
+     - track P1 + sample P2E + track (keep + P1H)
    * - X reset (NMOS with dummies)
-     - track P1 + sample P2E(+0.2 ns) + track keep
+     - track P1 + sample P2E delayed by four cells + track (keep + P1H)
    * - chain precharge: C1 to VSS (T-switch), C3 to VREF (small bootstrapped, swref)
-     - pre
+     - pre (sample + hold + P1H)
    * - sharing (transmission gates with dummies)
      - share P1
    * - C2 to VREF, C4 to VSS (small bootstrapped, swref)
-     - pre + deliver P2L, where P2L rises 0.3 ns after P2
+     - pre (sample + hold + P1H) + deliver P2L, where P2L rises 0.3 ns after P2
    * - C2 and C4 X plates to VX
      - P1 + not deliver
    * - C2 to X+ and C4 to X- / crossed
@@ -159,8 +162,8 @@ blocks.
      - Kind
      - Ports
    * - ota
-     - leaf
-     - VDD VSS GP GN OP ON VCM IB P1 P1B P2 P2B
+     - leaf (drawn)
+     - VDD VSS GP GN OP ON VCM IB P1 P1B P2 P2B VCS VCG
    * - bias
      - leaf
      - VDD VSS VREF IB VCM VX
@@ -189,11 +192,19 @@ blocks.
      - SystemVerilog
      - clk rst_n comp track sample keep conv hold pre share deliver done data[7:0]
 
-The OTA is an NMOS-input folded cascode with gain-boosted cascodes and a
-switched-capacitor CMFB; OP - ON = A (GP - GN), and X+ reaches it at GN. The
-bias is a constant-gm beta multiplier on rppd with start-up, IB = 10 uA at
-tt, VCM = VDD/2 and VX = VREF/3 from decoupled rppd dividers. The comparator
-is a StrongARM with an NMOS pair of 4/2 um and a NAND SR latch.
+The OTA is an NMOS-input folded cascode with gain-boosted cascodes, 150 fF
+of differential output compensation and a switched-capacitor CMFB whose
+sinks carry all of IB; OP - ON = A (GP - GN), and X+ reaches it at GN. The
+CMFB control node leaves the cell on two pins, VCS on the capacitor side and
+VCG on the sink gates, which the core joins, so that the common-mode loop can
+be broken at the cell's edge. The OTA is drawn in layout/sar_core.tcl and
+simulated from its extraction. The bias is a constant-gm beta multiplier on
+rppd with start-up, IB = 10 uA at tt, VCM = VDD/2 from a 75 kohm rppd
+divider and VX = VREF/3, both decoupled. The comparator is a static
+preamplifier (NMOS pair of 4/2 um) ahead of a StrongARM latch, with a NAND SR
+latch. The bootstrapped switches keep VGS = VDD; the discharge cascode of
+each sits in an isolated p-well tied to its source, so no substrate junction
+sees the boosted gate.
 
 5 Budgets
 =========
@@ -202,3 +213,26 @@ The error, settling and headroom budgets are those of the plan: 1.3 mV rms
 for noise and mismatch at -1 dBFS, settling designed to 100 ns at ss_cold with
 cap wcs, gm >= 110 uS and 8 uA of slew current per side. The power budget is
 345 uW against the 480 uW row.
+
+6 Verification
+==============
+
+Every converter bench includes benches/converter.inc, which starts the run
+from an operating point with only the nodes that have no DC path held (the
+boost gates of the switches that are on in reset, the array as the track
+leaves it, the OTA outputs and the CMFB control node), and runs one .tran
+line: a 0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15.
+The bias core current, VCM and VX at the first sample are held to 1 % and
+1 mV of a late sample by project rows.
+
+adc_offset converts 0 V first, which places the last decision's threshold
+within an LSB, then halves a bracket of +-2 LSB in four bit-7 trials and
+repeats the first. The offset is the bit-7 threshold less the integrator's
+drift from the flip to the last decision in that first conversion.
+adc_supply converts at the centre of code 128 of an ideal converter, without
+a search: a sample's own offset moves the input off that centre, which can
+only make a two-code shift easier. adc_soa converts with each input at both
+ends of its range. make robustness converts 32 inputs at every corner, and
+make crossings runs the block benches at the crossings of the supply,
+temperature and passive ranges; both run outside CI.
+
