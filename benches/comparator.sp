@@ -34,6 +34,10 @@ xwp1  p1 0 cparasitic c=40f
 xbias vdd 0 vref ib vcm vx bias
 .nodeset v(xbias.vn)=0.35
 
+* The OTA has a second operating point with its PMOS boosters at VSS and both
+* outputs near 1 V, which a fresh operating point can find.
+.nodeset v(op)={vdd/2} v(on)={vdd/2}
+
 * ---------------------------------------------------------------------------
 * Devices under test
 * ---------------------------------------------------------------------------
@@ -233,7 +237,7 @@ lgn   gate gn 1e6
 lxp   xp vx 1e6
 lxn   xn vx 1e6
 bcm   cmset 0 v=v(xota.vbn)+(v(op)+v(on))/2-v(vcm)
-lcm   cmset xota.vc 1e6
+lcm   cmset vc 1e6
 
 * SR latches start with Q low. A nodeset left them metastable at mid-supply.
 .ic v(q_xcmp)=0 v(qb_xcmp)={vdd} v(q_xfree)=0 v(qb_xfree)={vdd}
