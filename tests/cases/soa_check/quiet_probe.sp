@@ -1,0 +1,7 @@
+* quiet_probe: the probe stays at 1.5 V, so the check has not been shown to work
+vg g 0 1
+xm1 g g 0 0 sg13_lv_nmos
+vprobe pd 0 pwl(0 0 6n 0 6.5n 1.5 7n 0)
+xsoaprobe pd 0 0 0 sg13_lv_nmos
+.tran 0.1n 8n
+.end
