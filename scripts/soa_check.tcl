@@ -418,6 +418,8 @@ set violations {}
 set probed 0.0
 set worst 0.0
 set worst_boosted 0.0
+set worst_where "-"
+set boosted_where "-"
 set worst_pair [dict create]
 foreach {pair -} $pairs { dict set worst_pair $pair 0.0 }
 foreach result $results {
@@ -427,8 +429,14 @@ foreach result $results {
         set probed [expr {max($probed, $voltage)}]
         continue
     }
-    if {$exempt ne ""} { set worst_boosted [expr {max($worst_boosted, [dict get $values $exempt])}] }
-    set worst [expr {max($worst, $voltage)}]
+    if {$exempt ne "" && [dict get $values $exempt] > $worst_boosted} {
+        set worst_boosted [dict get $values $exempt]
+        set boosted_where "$device vgb"
+    }
+    if {$voltage > $worst} {
+        set worst $voltage
+        set worst_where "$device v$pair"
+    }
     dict set worst_pair $pair [expr {max([dict get $worst_pair $pair], $voltage)}]
     if {$voltage > $limit} { lappend violations [list $device $pair $voltage] }
 }
@@ -448,6 +456,7 @@ foreach {- name text} [regexp -all -inline -line "^(\\w+)\\s+=\\s+($number)(?:\\
 }
 dict for {name text} $measures { figure $name $text }
 puts "ngspice: [expr {int([dict get $values soa_points])}] time points, [dict size $nodes] nodes, [llength $devices] devices"
+puts "worst: $worst_where, boosted: $boosted_where"
 figure soa_devices [expr {[llength $devices] - 1}]
 figure soa_boosted_devices [tcl::mathop::+ 0 {*}[dict values $boosted]]
 figure soa_probe_v [format %.4f $probed]
