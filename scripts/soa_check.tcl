@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# soa_check.tcl  MOS terminal voltages of one run against the kit limit
+# soa_check.tcl  terminal voltages of every MOS against the kit limit
 # ---------------------------------------------------------------------------
 # Usage: tclsh scripts/soa_check.tcl --deck DECK --probe NAME
 #        [--boosted CELL.NET ...] [--limit V] [--on V]
