@@ -39,17 +39,11 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * at zero, so an .ic on the outer node is pulled down at once.
 .nodeset v(xadc.xbias.vn)=0.33 v(q)=0 v(qb)={vdd}
 
-* Bootstrapped switches that are on in the reset state, whose gate and boot
-* capacitor have no DC path
-.ic v(xadc.xcore.xnet.xinp.g)={vcm_in+vdd} v(xadc.xcore.xnet.xinn.g)={vcm_in+vdd}
-+ v(xadc.xcore.xnet.xref2.g)={vref+vdd} v(xadc.xcore.xnet.xpre3.g)={vref+vdd}
-+ v(xadc.xcore.xnet.xref4.g)={vdd}
-+ v(xadc.xcore.xnet.xazp.g)={1.5*vdd} v(xadc.xcore.xnet.xazn.g)={1.5*vdd}
-
 * The array as the track phase leaves it: X and every resting X plate on VX,
 * Cint's other plates at the input common mode, Coff's at the OTA gates, and
-* the chains precharged. The sequencer holds these switches open through the
-* reset, and each unit starting elsewhere would pour charge into VX.
+* the chains precharged. The drivers hold the track, reset and precharge
+* switches open until the first P1 after the reset, so these nodes have no
+* DC path then, and each unit starting elsewhere would pour charge into VX.
 .ic v(xadc.xcore.xp)={vref/3} v(xadc.xcore.xn)={vref/3}
 + v(xadc.xcore.xnet.bp)={vcm_in} v(xadc.xcore.xnet.bn)={vcm_in}
 + v(xadc.xcore.zp)={vdd/2} v(xadc.xcore.zn)={vdd/2}
