@@ -199,6 +199,118 @@ come from the drivers, and that the bootstrapped gates reach about 2.0 V at
 ff_hot, where a cascode keeps each discharge device below VDD. The pending
 list holds the first of these.
 
+The first transistor cut was reviewed again, with int_step, ota_loop and
+bias_start run at ss_cold and ff_hot, and the change to the plan that
+followed was read by one fresh reader (C1 to C4). The following table lists
+those findings with the fix taken and the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Devices past 1.6 V: the boost's discharge cascode at 2.07 V VDB,
+       swref's gate at 1.77 V, the comparator's drain nodes at 1.74 V and
+       kit driver cells at 1.61 V VDS at ff_hot.
+     - serious
+     - Discharge cascode in an isolated p-well tied to its source; the
+       bottom plate held while the gate rises; drivers with every phase next
+       to the output and DELIVER combined before P2E; comparator precharge
+       straight from VDD (doc/failures.rst 2.20, 2.25 to 2.28). The kit's
+       SOA lines count rejected Newton iterates too (2.31), so the check
+       takes the six terminal pairs of every device at accepted time points.
+     - soa_violations (adc_soa with scripts/soa_check.tcl, every corner,
+       inputs at both ends of their range); comparator_soa
+   * - R2
+     - The power-up .ic did nothing under uic; VCM 0.1 V low at ss_cold.
+     - serious
+     - Operating-point start with only the nodes without a DC path held;
+       no supply ramp; VCM divider of 75 kohm a half (1.13).
+     - start_bias, start_vcm, start_vx (adc_static, every corner); the start
+       errors printed by every converter bench
+   * - R3
+     - int_step measured against the end of its own phase and never checked
+       the step.
+     - serious
+     - The clock is held so the phase runs on; the band is taken around the
+       held value; the packet is checked against VREF/2 (2.15).
+     - integrator_settling, integrator_settling_cm_high, integrator_packet,
+       integrator_swing
+   * - R4
+     - Comparator kickback of 1.9 to 5 mV during the decision.
+     - serious
+     - Static preamplifier ahead of the StrongARM latch (2.21); a 1 mV limit
+       derived from the offset and static budgets.
+     - comparator_kickback (comparator bench on the integrator, every
+       corner)
+   * - R5
+     - CMFB refresh moved the output common mode 94 mV at the start of P2.
+     - moderate
+     - None to the refresh capacitors: the jump came from the unsettled
+       start. From the settled state the excursion is about 25 to 37 mV,
+       and smaller refresh capacitors only slowed the recovery.
+     - cm_excursion_mv printed by int_step; integrator_swing
+   * - R6
+     - bias_start checked only the first rise of the current.
+     - moderate
+     - Final current against the forced copy and the start-up injector's
+       final current as figures.
+     - bias_final_current, bias_startup_off
+   * - R7
+     - ota_gain and ota_loop took an ideal IB, their own VCM and switch
+       drive beyond the rails.
+     - moderate
+     - Both take IB, VCM and VX from the bias cell and drive their switches
+       from the rails; ota_loop breaks the common-mode loop between the
+       OTA's two CMFB control pins, so it runs on the extracted OTA.
+     - ota_dc_gain, ota_stability, cmfb_stability, ota_stability_p1,
+       ota_stability_autozero
+   * - R8
+     - ngspice stopped 5 of 62 runs with 'timestep too small'.
+     - serious
+     - One run line for every converter bench: 0.5 ns largest step with
+       chgtol = 1e-15 (1.6, 1.15).
+     - make robustness (stop count in the README); the stop count of the
+       whole sign-off run in the README
+   * - R9
+     - A sign-off cost 666 CPU-minutes, 93 minutes of wall time.
+     - serious
+     - adc_offset's search bracketed from the sample's own conversion (38.5
+       periods, was 59.5), adc_supply without a search (85.6 periods, was
+       143.5); sample counts and corners unchanged.
+     - the README's CPU table from the last whole run
+   * - C1
+     - The plan still said the X plates rest on VSS.
+     - serious (text)
+     - The plan says VX.
+     - static_codes_cm_high, integrator_settling_cm_high
+   * - C2
+     - The CPU budget could not be met at the first cut's rate.
+     - serious
+     - Shorter searches (R9); the offset's samples at ss_cold and ff_hot run
+       outside CI.
+     - the README's CPU table; make offset-corners
+   * - C3
+     - A boost capped below VDD has no source.
+     - serious
+     - Not taken: VGS stays VDD, and VGB above 1.6 V is accepted only on a
+       bootstrapped gate while its channel is on.
+     - soa_violations (the check applies that exception only while the
+       channel is on)
+   * - C4
+     - The autozero switches were missing from the switch rule; a 200 kohm
+       gate leaves about 8 degrees of margin.
+     - moderate
+     - The autozero switch is a bootstrapped 1/0.13 um NMOS boosted from the
+       OTA output (1.7 kohm at ss_cold).
+     - ota_stability_autozero (ota_loop, autozero configuration, every
+       corner)
+
 2 Changes to the plan
 =====================
 
