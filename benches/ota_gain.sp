@@ -54,6 +54,15 @@ xwon  on vss cparasitic c=20f
 * ---------------------------------------------------------------------------
 xazp  gn op az azb vdd vss swgate
 xazn  gp on az azb vdd vss swgate
+
+* Boost capacitors of the autozero switches
+* An on switch leaves its boost capacitor on no DC path, which the operating
+* point cannot solve at ss_cold. A 1 Gohm hold at 0.8 VDD gives it one and
+* draws about 0.3 nA once the switch is off and recharges the capacitor.
+vbhp  bhp xazp.bot dc {0.8*vdd}
+vbhn  bhn xazn.bot dc {0.8*vdd}
+rbhp  bhp xazp.top 1e9
+rbhn  bhn xazn.top 1e9
 xrstp xp vx xr xrb vss swnmos
 xrstn xn vx xr xrb vss swnmos
 

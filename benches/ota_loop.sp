@@ -64,6 +64,18 @@ vazsp gn azp dc 0
 vazsn gp azn dc 0
 xazp  azp opx az azb vdd vss swgate
 xazn  azn onx az azb vdd vss swgate
+
+* Boost charge of the autozero switches
+* An on switch keeps its boost capacitor on no DC path, so in autozero each
+* is held at 0.8 VDD through 10 Mohm, which acts below 200 kHz, far under
+* the loop crossovers. A transient leaves 0.81 VDD on it at ff_hot and 0.87
+* VDD at ss_cold by the end of autozero, so the switch reads at or above its
+* working resistance. Outside autozero the switch recharges the capacitor to
+* VDD itself and the hold is opened.
+vbhp  bhp xazp.bot dc {0.8*vdd}
+vbhn  bhn xazn.bot dc {0.8*vdd}
+rbhp  bhp xazp.top 1e12
+rbhn  bhn xazn.top 1e12
 xrest2 y2 vx rs rsb vss swnmos
 xrest4 y4 vx rs rsb vss swnmos
 xst2  y2 xp st stb vss swnmos
@@ -198,6 +210,8 @@ foreach case 1 2 3 4 5 6
     alter rfln = 1e12
     alter rinp = 400
     alter rinn = 400
+    alter rbhp = 10e6
+    alter rbhn = 10e6
     set shifts = 0
   else
     alter vaz dc = 0
@@ -208,6 +222,8 @@ foreach case 1 2 3 4 5 6
     alter rfln = 400
     alter rinp = 1e12
     alter rinn = 1e12
+    alter rbhp = 1e12
+    alter rbhn = 1e12
     let shift = $vdds/2 - $vincms
     set shifts = "$&shift"
   end
@@ -358,6 +374,8 @@ alter rflp = 1e12
 alter rfln = 1e12
 alter rinp = 400
 alter rinn = 400
+alter rbhp = 1e12
+alter rbhn = 1e12
 alter vst dc = 0
 alter vstb dc = $vdds
 alter vrs dc = $vdds

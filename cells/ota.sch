@@ -320,99 +320,107 @@ C {lab_pin.sym} 900.0 2080.0 0 0 {name=l198 sig_type=std_logic lab=dbp}
 C {lab_pin.sym} 940.0 2110.0 0 0 {name=l199 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 940.0 2080.0 0 0 {name=l200 sig_type=std_logic lab=VSS}
 T {booster mirror} 840 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1440 2080 0 0 {name=CC1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1440.0 2050.0 0 0 {name=l201 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1440.0 2110.0 0 0 {name=l202 sig_type=std_logic lab=ON}
-T {75 fF, 300 fF of differential load per side with CC2} 1360 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1960 2080 0 0 {name=CC2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1960.0 2050.0 0 0 {name=l203 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1960.0 2110.0 0 0 {name=l204 sig_type=std_logic lab=OP}
-T {75 fF, bottom plate on the other output} 1880 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2480 2080 0 0 {name=CM1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2480.0 2050.0 0 0 {name=l205 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 2480.0 2110.0 0 0 {name=l206 sig_type=std_logic lab=OP}
-T {sense, 50 fF} 2400 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 3000 2080 0 0 {name=CM2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 3000.0 2050.0 0 0 {name=l207 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 3000.0 2110.0 0 0 {name=l208 sig_type=std_logic lab=ON}
-T {sense, 50 fF} 2920 2140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 2340 0 0 {name=CR1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 400.0 2310.0 0 0 {name=l209 sig_type=std_logic lab=rbp}
-C {lab_pin.sym} 400.0 2370.0 0 0 {name=l210 sig_type=std_logic lab=rtp}
-T {refresh, 50 fF} 320 2400 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 920 2340 0 0 {name=CR2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 920.0 2310.0 0 0 {name=l211 sig_type=std_logic lab=rbn}
-C {lab_pin.sym} 920.0 2370.0 0 0 {name=l212 sig_type=std_logic lab=rtn}
-T {refresh, 50 fF} 840 2400 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 1440 2340 0 0 {name=MS1N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1460.0 2310.0 0 0 {name=l213 sig_type=std_logic lab=rtp}
-C {lab_pin.sym} 1420.0 2340.0 0 0 {name=l214 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1460.0 2370.0 0 0 {name=l215 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1460.0 2340.0 0 0 {name=l216 sig_type=std_logic lab=VSS}
-T {refresh to VCM} 1360 2400 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 1960 2340 0 0 {name=MS1P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1980.0 2370.0 0 0 {name=l217 sig_type=std_logic lab=rtp}
-C {lab_pin.sym} 1940.0 2340.0 0 0 {name=l218 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 1980.0 2310.0 0 0 {name=l219 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1980.0 2340.0 0 0 {name=l220 sig_type=std_logic lab=VDD}
-T {refresh to VCM} 1880 2400 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 2480 2340 0 0 {name=MS2 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2500.0 2310.0 0 0 {name=l221 sig_type=std_logic lab=rbp}
-C {lab_pin.sym} 2460.0 2340.0 0 0 {name=l222 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 2500.0 2370.0 0 0 {name=l223 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2500.0 2340.0 0 0 {name=l224 sig_type=std_logic lab=VSS}
-T {refresh to the nominal sink bias} 2400 2400 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 3000 2340 0 0 {name=MS3N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 3020.0 2310.0 0 0 {name=l225 sig_type=std_logic lab=rtp}
-C {lab_pin.sym} 2980.0 2340.0 0 0 {name=l226 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 3020.0 2370.0 0 0 {name=l227 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 3020.0 2340.0 0 0 {name=l228 sig_type=std_logic lab=VSS}
-T {join the output} 2920 2400 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 400 2600 0 0 {name=MS3P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 420.0 2630.0 0 0 {name=l229 sig_type=std_logic lab=rtp}
-C {lab_pin.sym} 380.0 2600.0 0 0 {name=l230 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 420.0 2570.0 0 0 {name=l231 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 420.0 2600.0 0 0 {name=l232 sig_type=std_logic lab=VDD}
-T {join the output} 320 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 920 2600 0 0 {name=MS4 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 940.0 2570.0 0 0 {name=l233 sig_type=std_logic lab=rbp}
-C {lab_pin.sym} 900.0 2600.0 0 0 {name=l234 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 940.0 2630.0 0 0 {name=l235 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 940.0 2600.0 0 0 {name=l236 sig_type=std_logic lab=VSS}
-T {join the control node} 840 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 1440 2600 0 0 {name=MS5N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1460.0 2570.0 0 0 {name=l237 sig_type=std_logic lab=rtn}
-C {lab_pin.sym} 1420.0 2600.0 0 0 {name=l238 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 1460.0 2630.0 0 0 {name=l239 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1460.0 2600.0 0 0 {name=l240 sig_type=std_logic lab=VSS}
-T {refresh to VCM} 1360 2660 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 1960 2600 0 0 {name=MS5P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 1980.0 2630.0 0 0 {name=l241 sig_type=std_logic lab=rtn}
-C {lab_pin.sym} 1940.0 2600.0 0 0 {name=l242 sig_type=std_logic lab=P1B}
-C {lab_pin.sym} 1980.0 2570.0 0 0 {name=l243 sig_type=std_logic lab=VCM}
-C {lab_pin.sym} 1980.0 2600.0 0 0 {name=l244 sig_type=std_logic lab=VDD}
-T {refresh to VCM} 1880 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 2480 2600 0 0 {name=MS6 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 2500.0 2570.0 0 0 {name=l245 sig_type=std_logic lab=rbn}
-C {lab_pin.sym} 2460.0 2600.0 0 0 {name=l246 sig_type=std_logic lab=P1}
-C {lab_pin.sym} 2500.0 2630.0 0 0 {name=l247 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 2500.0 2600.0 0 0 {name=l248 sig_type=std_logic lab=VSS}
-T {refresh to the nominal sink bias} 2400 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 3000 2600 0 0 {name=MS7N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 3020.0 2570.0 0 0 {name=l249 sig_type=std_logic lab=rtn}
-C {lab_pin.sym} 2980.0 2600.0 0 0 {name=l250 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 3020.0 2630.0 0 0 {name=l251 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 3020.0 2600.0 0 0 {name=l252 sig_type=std_logic lab=VSS}
-T {join the output} 2920 2660 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 400 2860 0 0 {name=MS7P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 420.0 2890.0 0 0 {name=l253 sig_type=std_logic lab=rtn}
-C {lab_pin.sym} 380.0 2860.0 0 0 {name=l254 sig_type=std_logic lab=P2B}
-C {lab_pin.sym} 420.0 2830.0 0 0 {name=l255 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 420.0 2860.0 0 0 {name=l256 sig_type=std_logic lab=VDD}
-T {join the output} 320 2920 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 920 2860 0 0 {name=MS8 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 940.0 2830.0 0 0 {name=l257 sig_type=std_logic lab=rbn}
-C {lab_pin.sym} 900.0 2860.0 0 0 {name=l258 sig_type=std_logic lab=P2}
-C {lab_pin.sym} 940.0 2890.0 0 0 {name=l259 sig_type=std_logic lab=VCS}
-C {lab_pin.sym} 940.0 2860.0 0 0 {name=l260 sig_type=std_logic lab=VSS}
-T {join the control node} 840 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2080 0 0 {name=CBN model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440.0 2050.0 0 0 {name=l201 sig_type=std_logic lab=gpn}
+C {lab_pin.sym} 1440.0 2110.0 0 0 {name=l202 sig_type=std_logic lab=VDD}
+T {200 fF, booster output pole} 1360 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 2080 0 0 {name=CBP model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960.0 2050.0 0 0 {name=l203 sig_type=std_logic lab=gpp}
+C {lab_pin.sym} 1960.0 2110.0 0 0 {name=l204 sig_type=std_logic lab=VDD}
+T {200 fF, booster output pole} 1880 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 2080 0 0 {name=CC1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 2480.0 2050.0 0 0 {name=l205 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 2480.0 2110.0 0 0 {name=l206 sig_type=std_logic lab=ON}
+T {75 fF, 300 fF of differential load per side with CC2} 2400 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 2080 0 0 {name=CC2 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000.0 2050.0 0 0 {name=l207 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 3000.0 2110.0 0 0 {name=l208 sig_type=std_logic lab=OP}
+T {75 fF, bottom plate on the other output} 2920 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 2340 0 0 {name=CM1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 400.0 2310.0 0 0 {name=l209 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 400.0 2370.0 0 0 {name=l210 sig_type=std_logic lab=OP}
+T {sense, 50 fF} 320 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 2340 0 0 {name=CM2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 920.0 2310.0 0 0 {name=l211 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 920.0 2370.0 0 0 {name=l212 sig_type=std_logic lab=ON}
+T {sense, 50 fF} 840 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 2340 0 0 {name=CR1 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440.0 2310.0 0 0 {name=l213 sig_type=std_logic lab=rbp}
+C {lab_pin.sym} 1440.0 2370.0 0 0 {name=l214 sig_type=std_logic lab=rtp}
+T {refresh, 50 fF} 1360 2400 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 2340 0 0 {name=CR2 model=cap_cmim w=5.7u l=5.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960.0 2310.0 0 0 {name=l215 sig_type=std_logic lab=rbn}
+C {lab_pin.sym} 1960.0 2370.0 0 0 {name=l216 sig_type=std_logic lab=rtn}
+T {refresh, 50 fF} 1880 2400 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 2480 2340 0 0 {name=MS1N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2500.0 2310.0 0 0 {name=l217 sig_type=std_logic lab=rtp}
+C {lab_pin.sym} 2460.0 2340.0 0 0 {name=l218 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 2500.0 2370.0 0 0 {name=l219 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2500.0 2340.0 0 0 {name=l220 sig_type=std_logic lab=VSS}
+T {refresh to VCM} 2400 2400 0 0 0.2 0.2 {}
+C {sym/pmos_lv.sym} 3000 2340 0 0 {name=MS1P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 3020.0 2370.0 0 0 {name=l221 sig_type=std_logic lab=rtp}
+C {lab_pin.sym} 2980.0 2340.0 0 0 {name=l222 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 3020.0 2310.0 0 0 {name=l223 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3020.0 2340.0 0 0 {name=l224 sig_type=std_logic lab=VDD}
+T {refresh to VCM} 2920 2400 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 400 2600 0 0 {name=MS2 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 420.0 2570.0 0 0 {name=l225 sig_type=std_logic lab=rbp}
+C {lab_pin.sym} 380.0 2600.0 0 0 {name=l226 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 420.0 2630.0 0 0 {name=l227 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420.0 2600.0 0 0 {name=l228 sig_type=std_logic lab=VSS}
+T {refresh to the nominal sink bias} 320 2660 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 920 2600 0 0 {name=MS3N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 940.0 2570.0 0 0 {name=l229 sig_type=std_logic lab=rtp}
+C {lab_pin.sym} 900.0 2600.0 0 0 {name=l230 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 940.0 2630.0 0 0 {name=l231 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 940.0 2600.0 0 0 {name=l232 sig_type=std_logic lab=VSS}
+T {join the output} 840 2660 0 0 0.2 0.2 {}
+C {sym/pmos_lv.sym} 1440 2600 0 0 {name=MS3P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1460.0 2630.0 0 0 {name=l233 sig_type=std_logic lab=rtp}
+C {lab_pin.sym} 1420.0 2600.0 0 0 {name=l234 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1460.0 2570.0 0 0 {name=l235 sig_type=std_logic lab=OP}
+C {lab_pin.sym} 1460.0 2600.0 0 0 {name=l236 sig_type=std_logic lab=VDD}
+T {join the output} 1360 2660 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 1960 2600 0 0 {name=MS4 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1980.0 2570.0 0 0 {name=l237 sig_type=std_logic lab=rbp}
+C {lab_pin.sym} 1940.0 2600.0 0 0 {name=l238 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1980.0 2630.0 0 0 {name=l239 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 1980.0 2600.0 0 0 {name=l240 sig_type=std_logic lab=VSS}
+T {join the control node} 1880 2660 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 2480 2600 0 0 {name=MS5N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2500.0 2570.0 0 0 {name=l241 sig_type=std_logic lab=rtn}
+C {lab_pin.sym} 2460.0 2600.0 0 0 {name=l242 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 2500.0 2630.0 0 0 {name=l243 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 2500.0 2600.0 0 0 {name=l244 sig_type=std_logic lab=VSS}
+T {refresh to VCM} 2400 2660 0 0 0.2 0.2 {}
+C {sym/pmos_lv.sym} 3000 2600 0 0 {name=MS5P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 3020.0 2630.0 0 0 {name=l245 sig_type=std_logic lab=rtn}
+C {lab_pin.sym} 2980.0 2600.0 0 0 {name=l246 sig_type=std_logic lab=P1B}
+C {lab_pin.sym} 3020.0 2570.0 0 0 {name=l247 sig_type=std_logic lab=VCM}
+C {lab_pin.sym} 3020.0 2600.0 0 0 {name=l248 sig_type=std_logic lab=VDD}
+T {refresh to VCM} 2920 2660 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 400 2860 0 0 {name=MS6 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 420.0 2830.0 0 0 {name=l249 sig_type=std_logic lab=rbn}
+C {lab_pin.sym} 380.0 2860.0 0 0 {name=l250 sig_type=std_logic lab=P1}
+C {lab_pin.sym} 420.0 2890.0 0 0 {name=l251 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420.0 2860.0 0 0 {name=l252 sig_type=std_logic lab=VSS}
+T {refresh to the nominal sink bias} 320 2920 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 920 2860 0 0 {name=MS7N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 940.0 2830.0 0 0 {name=l253 sig_type=std_logic lab=rtn}
+C {lab_pin.sym} 900.0 2860.0 0 0 {name=l254 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 940.0 2890.0 0 0 {name=l255 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 940.0 2860.0 0 0 {name=l256 sig_type=std_logic lab=VSS}
+T {join the output} 840 2920 0 0 0.2 0.2 {}
+C {sym/pmos_lv.sym} 1440 2860 0 0 {name=MS7P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1460.0 2890.0 0 0 {name=l257 sig_type=std_logic lab=rtn}
+C {lab_pin.sym} 1420.0 2860.0 0 0 {name=l258 sig_type=std_logic lab=P2B}
+C {lab_pin.sym} 1460.0 2830.0 0 0 {name=l259 sig_type=std_logic lab=ON}
+C {lab_pin.sym} 1460.0 2860.0 0 0 {name=l260 sig_type=std_logic lab=VDD}
+T {join the output} 1360 2920 0 0 0.2 0.2 {}
+C {sym/nmos_lv.sym} 1960 2860 0 0 {name=MS8 w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 1980.0 2830.0 0 0 {name=l261 sig_type=std_logic lab=rbn}
+C {lab_pin.sym} 1940.0 2860.0 0 0 {name=l262 sig_type=std_logic lab=P2}
+C {lab_pin.sym} 1980.0 2890.0 0 0 {name=l263 sig_type=std_logic lab=VCS}
+C {lab_pin.sym} 1980.0 2860.0 0 0 {name=l264 sig_type=std_logic lab=VSS}
+T {join the control node} 1880 2920 0 0 0.2 0.2 {}

@@ -84,13 +84,21 @@ pmos MBP2  dbp  lsr  tbp  VDD 5u   0.5u 1  "booster input, reference"
 nmos MBP3  dbp  dbp  VSS  VSS 10u  2u   1  "booster mirror"
 nmos MBP4  gpp  dbp  VSS  VSS 10u  2u   1  "booster mirror"
 
+# Without a load of its own, the PMOS booster loop rings near 75 MHz at
+# ff_hot, which is the OTA crossover with the feedback factor near 1, and
+# costs about 12 degrees of margin in autozero and P1. A capacitor to VDD on
+# each booster output gives that loop a dominant pole and keeps the cascode
+# gate on the supply that its source follows.
+mim  CBN   gpn  VDD  11.5u 11.5u "200 fF, booster output pole"
+mim  CBP   gpp  VDD  11.5u 11.5u "200 fF, booster output pole"
+
 # ---------------------------------------------------------------------------
 # Output compensation
 # ---------------------------------------------------------------------------
-# A differential load slows the loop below the boosters' doublet, which
-# otherwise sits at the crossover with the feedback factor near 1 (P1 and
-# autozero). It loads the differential mode only, so the CMFB loop keeps its
-# speed. The two units face opposite ways to keep the outputs balanced.
+# A differential load sets the crossover below the boosters' doublets with
+# the feedback factor near 1 (P1 and autozero). It loads the differential
+# mode only, so the CMFB loop keeps its speed. The two units face opposite
+# ways to keep the outputs balanced.
 mim  CC1   OP   ON   7u 7u  "75 fF, 300 fF of differential load per side with CC2"
 mim  CC2   ON   OP   7u 7u  "75 fF, bottom plate on the other output"
 

@@ -529,6 +529,8 @@ proc ota_plan {} {
 
 # Capacitors: name, top plate, bottom plate, side (nm) and the row beside it
 set ota_caps {
+    CBN gpn VDD 11500 ota_n1
+    CBP gpp VDD 11500 ota_n2
     CM1 VCS OP  5700 ota_n3
     CM2 VCS ON  5700 ota_n3
     CR1 rbp rtp 5700 ota_n4
@@ -552,8 +554,10 @@ proc draw_ota {} {
     ota_plan
 
     # Left to right: capacitors, rails, rows
-    set cap_x 4700
-    set plan(rows_x) [expr {[add_rails 12000] + 600}]
+    # The column is as wide as the 200 fF booster capacitors with their
+    # plate straps, 1.2 um clear of the rails.
+    set cap_x 6700
+    set plan(rows_x) [expr {[add_rails 16250] + 600}]
     place_rows $plan(rows_x)
 
     set cap_nets {}

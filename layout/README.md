@@ -9,15 +9,18 @@ own. No GDS or extraction output is committed.
 
 ## 1 OTA cell
 
-The OTA is cell `ota`, 72.7 um wide and 103.6 um high (7,532 um2), with
+The OTA is cell `ota`, 77.2 um wide and 103.9 um high (8,021 um2), with
 every port on the top edge, which faces the capacitor array. Transistors are drawn as rows of
 fingers on shared diffusion. Each row has its gate contacts and a channel of
 Metal2 gate tracks below the diffusion, and a channel of Metal2 drain and
 source tracks above it. A substrate tie (NMOS) or well tie (PMOS) tops each
 row and carries its rail, so the rail columns need no track. Nets that leave
 their channel rise on Metal3 trunks placed over the rows near their devices,
-and the rails run on 2 um Metal3 trunks at the left edge. The six MIM
-capacitors sit left of the rails and reach their trunks on Metal4.
+and the rails run on 2 um Metal3 trunks at the left edge. The eight MIM
+capacitors sit left of the rails and reach their trunks on Metal4. The two
+200 fF booster capacitors (CBN, CBP) are the widest and set the width of that
+column. They sit beside rows ota_n1 and ota_n2, which have no capacitor of
+their own, so the gpn and gpp trunks run down to the bottom of the cell.
 
 The rows are listed below from the bottom up.
 
@@ -42,13 +45,13 @@ centres.
 
 | Port | x (um) | Port | x (um) |
 |------|--------|------|--------|
-| VDD | 13.00 (2 um wide) | VCM | 50.95 |
-| VSS | 15.60 (2 um wide) | VCS | 53.95 |
-| VCG | 17.95 | P1 | 55.75 |
-| GP | 19.75 | IB | 58.75 |
-| GN | 21.55 | P1B | 60.55 |
-| ON | 41.35 | P2 | 62.35 |
-| OP | 44.95 | P2B | 64.15 |
+| VDD | 17.25 (2 um wide) | VCM | 55.20 |
+| VSS | 19.85 (2 um wide) | VCS | 58.20 |
+| VCG | 22.20 | P1 | 60.00 |
+| GP | 24.00 | IB | 63.00 |
+| GN | 25.80 | P1B | 64.80 |
+| ON | 45.60 | P2 | 66.60 |
+| OP | 49.20 | P2B | 68.40 |
 
 VCS (sense capacitors and refresh switches) and VCG (gates of the CMFB
 sinks) are one node in the core; they leave the cell apart so that
