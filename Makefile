@@ -96,7 +96,7 @@ robustness: all
 
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot_low,ss_cold_high,ss_cold_passives_bcs,ff_hot_passives_wcs
-CROSSING_BENCHES := ota_gain ota_loop bias_start comparator int_step adc_soa
+CROSSING_BENCHES := ota_gain ota_loop bias_start comparator int_step switches adc_soa
 .PHONY: crossings static-sample offset-corners
 crossings: all
 	signoff sim records/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \

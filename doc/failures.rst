@@ -355,3 +355,21 @@ order they were met.
    accepted waveforms stay within 1.53 V (ff_hot) printed 3,000 to 100,000
    such lines.
    Fix: see the SOA row in signoff/pending.
+
+2.32 Autozero margin of 57.4 degrees at ff_hot
+   Cause: the bootstrapped autozero switch is faster than the transmission
+   gate it replaced, so the loop crossover in autozero moved up to about
+   75 MHz, where the PMOS cascode boosters ring for lack of a load of their
+   own (ota_loop, ff_hot: P1 62.7, autozero 57.4 degrees).
+   Fix: 200 fF from each booster output to VDD gives that loop a dominant
+   pole. ota_loop on the extracted OTA then reads P1 71.4 and autozero 68.8
+   degrees at ff_hot, and 75.3 and 72.8 degrees at ss_cold. The OTA grew
+   from 7,532 to 8,021 um2.
+
+2.33 ota_loop and ota_gain found no operating point at ss_cold
+   Cause: an on bootstrapped switch keeps its boost capacitor on no DC path,
+   and both benches start with the autozero switches on. Every phase margin
+   read -1 degree in the whole sign-off run of 25 Dec.
+   Fix: each boost capacitor is held at 0.8 VDD through a high resistance,
+   10 Mohm in the autozero cases of ota_loop (acting below 200 kHz) and
+   1 Gohm in ota_gain, and opened where the switch recharges it itself.
