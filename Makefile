@@ -97,12 +97,15 @@ robustness: all
 # Block benches at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_hot_low,ss_cold_high,ss_cold_passives_bcs,ff_hot_passives_wcs
 CROSSING_BENCHES := ota_gain ota_loop bias_start comparator int_step switches adc_soa
+CROSSING_CM_BENCHES := comparator int_step adc_soa
 .PHONY: crossings static-sample offset-corners
 crossings: all
 	signoff sim records/records.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --out build/crossings/ranges
-	signoff sim records/records.toml $(CROSSING_BENCHES) --corner ff_hot_low \
-	  --at vcm_in=0.65 --out build/crossings/ff_hot_low
+	signoff sim records/records.toml $(filter-out $(CROSSING_CM_BENCHES),$(CROSSING_BENCHES)) \
+	  --corner ff_hot_low --out build/crossings/ff_hot_low
+	signoff sim records/records.toml $(CROSSING_CM_BENCHES) --corner ff_hot_low \
+	  --at vcm_in=0.65 --out build/crossings/ff_hot_low_cm
 
 # adc_static on one fixed-seed mismatch sample, outside CI
 static-sample: all

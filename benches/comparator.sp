@@ -5,6 +5,7 @@
 .param period = 333.333n
 .param vcm_in = 0.6
 .param ramp   = 2n
+.param shift  = 0
 
 * The held input is a floating charge. At the default reltol it drifted by
 * 1.2 mV over the run, at 1e-5 by about 20 uV.
@@ -26,7 +27,8 @@ rvref vref_src vref 20
 * ---------------------------------------------------------------------------
 * Clock, phases and bias from the converter's own cells
 * ---------------------------------------------------------------------------
-vclk  clk_src 0 pulse(0 {vdd} {period+0.37n} 1n 1n {period/2-1n} {period})
+* shift moves every clock edge, for a rerun after an ngspice stop
+vclk  clk_src 0 pulse(0 {vdd} {period+0.37n+shift} 1n 1n {period/2-1n} {period})
 rclk  clk_src clk 100
 xclk  vdd 0 clk p1 p1b p2 p2b p2e clkgen
 xwp1  p1 0 cparasitic c=40f

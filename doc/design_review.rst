@@ -311,6 +311,82 @@ those findings with the fix taken and the test or run that covers each.
      - ota_stability_autozero (ota_loop, autozero configuration, every
        corner)
 
+The plan as changed for the bootstrapped switches, the driver cells and the
+OTA compensation was read once more by one fresh reader, who worked its cases
+with estimated parasitics (C5 to C11). The following table lists those
+findings with the fix taken or the reason for none, and the test or run that
+covers each. Figures named there are from the runs of 25 Dec 2026 on the
+extracted OTA and the schematic of the other cells, one bench at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C5
+     - With a 0.65 V input common mode at ss_cold the NMOS tail keeps 68 to
+       117 mV, the tail current falls to about 4 uA a side and settling
+       moves to about 111 ns.
+     - medium
+     - None taken: the case is simulated on transistors at 0.65 V, where
+       int_step settles in 83.2 ns at ss_cold (ota_loop and int_step runs of
+       the booster capacitor change).
+     - integrator_settling_cm_high, static_codes_cm_high
+   * - C6
+     - The feedback factor is 0.80 in P1 and 1.0 in autozero, so margins fall
+       below the delivery phase's; the booster loops have no row.
+     - medium
+     - 150 fF differential load and 200 fF on each booster output
+       (doc/failures.rst 2.16, 2.32). A booster loop row is not built.
+     - ota_stability_p1 (71.4 deg), ota_stability_autozero (68.8 deg),
+       cmfb_stability; booster loops in signoff/pending (booster_loops)
+   * - C7
+     - C3 can leak through its reference switch at ff_hot with a 0.55 V input
+       common mode; the estimate is 0.43 LSB for a 0.13 um switch and
+       3.5 LSB for 0.5 um.
+     - medium
+     - Not taken yet: the reference switch of C3 is the 0.5 um swref. The
+       static codes at ff_hot with a 0.6 V common mode are within 0.6 LSB,
+       and the 0.55 V case is not run.
+     - static_codes at ff_hot; the 0.55 V case in signoff/pending
+       (c3_leakage_cm_low)
+   * - C8
+     - About 1,600 us of converter time per sign-off takes 99 minutes or
+       more on 8 cores against the 30-minute aim.
+     - medium
+     - Partly taken: the offset search starts from the sample's own
+       conversion and cuts each trial at bit 7, and the sequencer runs in
+       d_cosim. The 0.5 ns largest step stays, because it is the only setting
+       that removed the ngspice stops (doc/failures.rst 1.6).
+     - README section 4 (CPU table of the last whole run); ci_time in
+       signoff/pending
+   * - C9
+     - One ripple phase hits the same clock edges in every conversion, and
+       the shift against the ideal code would fail on offset alone.
+     - medium
+     - None needed: adc_supply runs three ripple phases one clock period
+       apart with both polarities, and takes the shift against a clean
+       conversion of the same sample.
+     - supply_ripple, supply_ripple_mismatch
+   * - C10
+     - Every converter run starts with the CMFB node held at its settled
+       value, so no run shows the common-mode loop leaving a rail from a
+       supply ramp.
+     - medium
+     - Not taken yet.
+     - cmfb_startup in signoff/pending
+   * - C11
+     - The plan gives no itemized error, headroom or settling budget; the
+       recomputed noise and mismatch total is 0.70 mV against 1.33 mV.
+     - low
+     - The budget goes into the datasheet with the model that reads its
+       terms from the block benches.
+     - model and sndr in signoff/pending
+
 2 Changes to the plan
 =====================
 
