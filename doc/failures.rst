@@ -162,6 +162,29 @@ order they were met.
    conversion by one code.
    Fix: chgtol stays at 1e-15.
 
+1.16 Offset at the last decision of 5 to 8 mV
+   Cause: not fixed yet. In adc_offset at tt (run off30, the first six
+   finished mismatch samples on the extracted OTA) the bit-7 thresholds lie
+   between -2.9 and +2.9 mV, but the conversion of 0 V gives codes 126, 128
+   and 129, and the integrator output before the last decision lies within
+   2 mV of zero on every sample, where an exact array leaves -4.69 mV for
+   codes 128 and 129 and +4.69 mV for 126. The packets of bits 6 to 1 thus
+   add up to 3 to 5 mV more than the bit-7 packet less one LSB, a narrow
+   code pair at mid-scale. The bench's drift term compares the last decision
+   with the ideal array, so it carries that error (+3.8 to +5.6 mV for codes
+   128 and 129, -5.0 and -5.2 mV for 126) into offset_mv, which reads -7.6
+   to +8.2 mV. The whole sign-off run of 25 Dec gave a sigma of 7.09 mV over
+   30 samples against the 6 mV row.
+   The packets bench at tt with the present switches (run pk_now) gives
+   step errors of -0.014, +0.036, +0.121, +0.185, +0.225, +0.248 and
+   +0.262 LSB for packets 1 to 7, so packets 2 to 7 are 1.08 LSB too large
+   in sum, against 0.47 LSB with the 0.3/0.6 um sharing gates (run pk1).
+   The wider sharing gates of 2.24 release more charge at each share, and
+   the error of every share is carried into the later packets.
+   Fix: none yet. The sharing gates need a smaller or compensated charge
+   release that still lets the third share finish at ss_cold, and the row
+   stays in signoff/pending.
+
 2 Blocks
 ========
 
