@@ -107,9 +107,10 @@ crossings: all
 	signoff sim records/records.toml $(CROSSING_CM_BENCHES) --corner ff_hot_low \
 	  --at vcm_in=0.65 --out build/crossings/ff_hot_low_cm
 
-# adc_static on one fixed-seed mismatch sample, outside CI
+# adc_static on fixed-seed mismatch samples, outside CI (signoff draws at
+# least two)
 static-sample: all
-	signoff sim records/records.toml adc_static --corner tt --samples 1 --out build/static_sample
+	signoff sim records/records.toml adc_static --corner tt --samples 2 --out build/static_sample
 
 # The offset's 30 samples at the extreme corners, outside CI
 offset-corners: all
