@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
-export PDK_ROOT
+PYTHON_EXE ?= python3
+export PDK_ROOT PYTHON_EXE
 export PDK := ihp-sg13g2
 
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -48,6 +49,11 @@ build/layout/ota.gds: layout/sar_core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }
+
+# LU.b and wide-metal spacing of the OTA
+.PHONY: layout-rules
+layout-rules: build/layout/ota.gds scripts/layout_rules.py
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/ota.gds ota
 
 # The committed picture of the OTA, outside CI
 picture: build/layout/ota.gds layout/picture.py

@@ -74,6 +74,7 @@ decision is about -1.8 mV on every sample.
 |-------------|---------------------------------------------------------------------|
 | `make demo` | converts three inputs at tt on transistors and prints codes against ideal |
 | `make test` | builds everything, runs the project's tests, then `signoff run` on every configuration in signoff/ |
+| `make layout-rules` | measures LU.b and wide-metal spacing on the drawn OTA (layout/README.md section 3) |
 
 `make demo` gave codes 63, 130 and 223 for -0.30, +0.01 and +0.45 V
 (ideal 63.50, 129.63 and 223.50, worst error 0.50 LSB) on 25 Dec 2026, on
@@ -88,7 +89,8 @@ The project needs `signoff`, the sign-off command installed on the build
 machine. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure stands in signoff/pending. Besides it,
 the build uses ngspice 45 with XSPICE d_cosim and Icarus Verilog 13
-(`ivlng`), xschem, Yosys with read_slang, tclsh 8.6 and the IHP SG13G2 PDK
+(`ivlng`), xschem, Yosys with read_slang, tclsh 8.6, a Python with the
+klayout module (`PYTHON_EXE`, python3 by default) and the IHP SG13G2 PDK
 under `PDK_ROOT`. `.ci/run` installs tcl from Debian where it is missing and
 fails when any other tool is absent.
 

@@ -85,3 +85,76 @@ capacitor array and the switches.
   node inside a kit subcircuit of the drawn cell (such as x1.xcm1.1).
 - KLayout's deck runs on one thread in signoff and takes about 10 s for the
   OTA; density is checked only where `density = true`.
+
+## 3 Layout rules measured by the project
+
+`scripts/layout_rules.py` measures two rules of the IHP SG13G2 layout rules
+on a GDS file with the klayout Python module, independently of the kit's
+deck that signoff runs. `make layout-rules` runs it on cell `ota` of
+build/layout/ota.gds. The layers are read by their GDS numbers, listed
+below.
+
+| Layer | GDS | Layer | GDS |
+|-------|-----|-------|-----|
+| Activ | 1/0 | Metal1 | 8/0 |
+| pSD | 14/0 | Metal2 | 10/0 |
+| nSD.block | 7/21 | Metal3 | 30/0 |
+| NWell | 31/0 | Metal4 | 50/0 |
+| PWell.block | 46/21 | Metal5 | 67/0 |
+| IND | 27/0 | TopMetal2 | 134/0 |
+
+### 3.1 LU.b
+
+N+ is Activ outside pSD and nSD.block, and a substrate tie is Activ inside
+pSD. Both count only outside NWell and PWell.block. Every point of an N+ area
+must lie within 20 um of a tie, measured as a true (round) distance. An N+
+area with any part farther away is one violation. The worst figure is the
+largest distance from any point of N+ to its nearest tie, found to 1 nm by
+growing the ties.
+
+### 3.2 Wide-metal spacing
+
+A wide line is the part of a metal shape that is wider than the width in the
+table below, and the space is measured from its sides to any edge of the same
+layer that faces it over a parallel run longer than the run given. TopMetal2
+inside IND is not a wide line.
+
+| Layer | Wider than (um) | Run above (um) | Space (um) |
+|-------|-----------------|----------------|------------|
+| Metal1 | 0.30 | 1.0 | 0.22 |
+| Metal2 to Metal5 | 0.39 | 1.0 | 0.24 |
+| Metal1 to Metal5 | 10.0 | 10.0 | 0.60 |
+| TopMetal2 | 5.0 | 50.0 | 5.0 |
+
+Overlapping markers of one layer count as one violation. Spaces up to 2 um
+above the rule are measured as well, and the worst figure is the space with
+the least margin to its rule.
+
+### 3.3 Figures
+
+The script prints the figures below. A figure is none when nothing was
+found to measure (no N+ area, no wide line with a neighbour in range), and
+lub_worst_um is inf when N+ exists but no tie. A missing or unreadable file,
+an unknown argument or top cell, or a layout without Activ or without any of
+the metals makes it exit non-zero without figures. The OTA column was
+measured on the present layout.
+
+| Figure | Meaning | OTA |
+|--------|---------|-----|
+| lub_nplus_areas | N+ areas outside a well | 24 |
+| lub_ties | substrate ties | 4 |
+| lub_violations | N+ areas with a part beyond 20 um | 0 |
+| lub_worst_um | largest distance from N+ to a tie | 14.050 |
+| metal_wide_lines | wide lines on all layers | 18 |
+| metal_space_violations | spaces below the rule | 0 |
+| metal_space_worst_um | space with the least margin | 0.600 |
+| metal_space_worst_limit_um | rule of that space | 0.240 |
+| metal_space_worst_layer | layer of that space | Metal3 |
+
+The worst space of the OTA is between the 2 um VDD and VSS trunks on Metal3.
+Two Metal5 bottom plates of the MIM capacitors are wider than 10 um, and
+their nearest long neighbour is 1.7 um away over a 12.7 um run (rule 0.6 um).
+
+`--check lub` or `--check metal` runs one rule. `--sample NAME` writes one
+of the test geometries of tests/cases/layout_rules to a temporary GDS file
+and measures it, so no GDS file is committed.
