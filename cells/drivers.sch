@@ -166,15 +166,15 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 400 1040 0 0 {name=xUPRB VDD=VDD VSS=VSS pr
 C {lab_pin.sym} 360.0 1040.0 0 0 {name=l73 sig_type=std_logic lab=PREN}
 C {lab_pin.sym} 440.0 1040.0 0 0 {name=l74 sig_type=std_logic lab=PRB}
 T {their complements and dummies} 320 1100 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 920 1040 0 0 {name=xUSH VDD=VDD VSS=VSS prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 920 1040 0 0 {name=xUSH VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 860.0 1020.0 0 0 {name=l75 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 860.0 1060.0 0 0 {name=l76 sig_type=std_logic lab=SHARE}
-C {lab_pin.sym} 980.0 1040.0 0 0 {name=l77 sig_type=std_logic lab=SHB}
+C {lab_pin.sym} 980.0 1040.0 0 0 {name=l77 sig_type=std_logic lab=SH}
 T {two sharing gates} 840 1100 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 1040 0 0 {name=xUSHI VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1400.0 1040.0 0 0 {name=l78 sig_type=std_logic lab=SHB}
-C {lab_pin.sym} 1480.0 1040.0 0 0 {name=l79 sig_type=std_logic lab=SH}
-T {two sharing gates} 1360 1100 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1440 1040 0 0 {name=xUSHB VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1400.0 1040.0 0 0 {name=l78 sig_type=std_logic lab=SH}
+C {lab_pin.sym} 1480.0 1040.0 0 0 {name=l79 sig_type=std_logic lab=SHB}
+T {two sharing gates, one stage behind SH} 1360 1100 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 1960 1040 0 0 {name=xURD1 VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1920.0 1040.0 0 0 {name=l80 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 2000.0 1040.0 0 0 {name=l81 sig_type=std_logic lab=P2D1}

@@ -70,8 +70,13 @@ stdcell buf_1 UPR {A PREN X PR} VDD VSS "precharge switches of both chains"
 stdcell inv_1 UPRB {A PREN Y PRB} VDD VSS "their complements and dummies"
 
 # Sharing in P1
-stdcell nand2_1 USH {A P1 B SHARE Y SHB} VDD VSS "two sharing gates"
-stdcell inv_1 USHI {A SHB Y SH} VDD VSS "two sharing gates"
+# SH leads SHB at both edges, so each sharing gate's dummies take their charge
+# from their own node after the switch has opened. The rest switches open
+# before the sharing gates and leave C2 and C4 floating, and dummies that
+# turned on while the switch still conducted drew their charge from C1 and
+# C3, which carried it into every later packet (0.26 LSB at packet 7).
+stdcell and2_1 USH {A P1 B SHARE X SH} VDD VSS "two sharing gates"
+stdcell inv_1 USHB {A SH Y SHB} VDD VSS "two sharing gates, one stage behind SH"
 
 # Reference plates driven from a late P2 so the X plates connect first
 stdcell buf_1 URD1 {A P2 X P2D1} VDD VSS "first of two for the late rise"
