@@ -163,7 +163,7 @@ order they were met.
    Fix: chgtol stays at 1e-15.
 
 1.16 Offset at the last decision of 5 to 8 mV
-   Cause: not fixed yet. In adc_offset at tt (run off30, the first six
+   Cause: In adc_offset at tt (run off30, the first six
    finished mismatch samples on the extracted OTA) the bit-7 thresholds lie
    between -2.9 and +2.9 mV, but the conversion of 0 V gives codes 126, 128
    and 129, and the integrator output before the last decision lies within
@@ -175,15 +175,76 @@ order they were met.
    128 and 129, -5.0 and -5.2 mV for 126) into offset_mv, which reads -7.6
    to +8.2 mV. The whole sign-off run of 25 Dec gave a sigma of 7.09 mV over
    30 samples against the 6 mV row.
-   The packets bench at tt with the present switches (run pk_now) gives
-   step errors of -0.014, +0.036, +0.121, +0.185, +0.225, +0.248 and
-   +0.262 LSB for packets 1 to 7, so packets 2 to 7 are 1.08 LSB too large
+   The packets bench at tt with the 0.6/1.2 um sharing gates (run pk_now)
+   gave step errors of -0.014, +0.036, +0.121, +0.185, +0.225, +0.248 and
+   +0.262 LSB for packets 1 to 7, so packets 2 to 7 were 1.08 LSB too large
    in sum, against 0.47 LSB with the 0.3/0.6 um sharing gates (run pk1).
-   The wider sharing gates of 2.24 release more charge at each share, and
-   the error of every share is carried into the later packets.
-   Fix: none yet. The sharing gates need a smaller or compensated charge
-   release that still lets the third share finish at ss_cold, and the row
-   stays in signoff/pending.
+   The rest switches of C2 and C4 open on P1B, 150 ps before SH falls, and
+   SHB rose 87 ps ahead of SH. The sharing gate thus opened with the X plate
+   of C2 (C4) floating, and its NMOS dummies on both sides turned on while
+   the switch still conducted. Both drew their charge through the switch
+   from C1 and C3, whose side holds about 20 times the capacitance of the
+   floating side, while the switch's own channel charge split between the
+   two sides. The floating side is reset by its reference switch, but C1 and
+   C3 keep the difference for the next share. At tt each share left C3
+   1.23 mV high and C1 0.11 mV low, so the negative chain's share voltage
+   rose by 0.25 mV a cycle and the positive chain's fell by 0.84 mV, and
+   the two add in the differential packet (probe deck of the packets bench
+   without the mixed copy, schematic).
+   Fix: SH comes from an and2 and SHB from an inverter behind it, so SH
+   leads SHB at both edges (82 ps at tt, 138 ps at ss_cold, 54 ps at
+   ff_hot). The switch NMOS now opens first, and each dummy takes its charge
+   from its own node. C1 and C3 both fall, by 0.78 and 2.0 mV a share at tt,
+   and the two chains' share voltages drift together (1.18 and 1.39 mV a
+   cycle), which the differential packet does not see. The sharing gate
+   sizes are unchanged, so the third share at ss_cold still finishes. The
+   packets bench on the schematic gave the step errors below, in LSB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner (run)
+        - 1
+        - 2
+        - 3
+        - 4
+        - 5
+        - 6
+        - 7
+        - Sum 2 to 7
+      * - tt (h_pkt/order_tt)
+        - -0.013
+        - +0.035
+        - +0.023
+        - +0.002
+        - -0.011
+        - -0.017
+        - -0.020
+        - +0.011
+      * - ss_cold (h_pkt/order_ss)
+        - -0.002
+        - +0.034
+        - -0.071
+        - -0.032
+        - -0.044
+        - -0.066
+        - -0.075
+        - -0.252
+      * - ff_hot (h_pkt/order_ff)
+        - -0.070
+        - -0.009
+        - +0.006
+        - +0.018
+        - +0.036
+        - +0.056
+        - +0.074
+        - +0.180
+
+   The mixed copy agrees within 0.0002 LSB at every packet. The common-mode
+   charge of packet 7 grew from 0.38 to 0.96 fC at tt, because both chains
+   now lose charge at each share. int_step at ss_cold (run h_pkt/order_int_ss)
+   met its four rows, with the first packet at 0.045 LSB. adc_offset has not
+   been rerun on this change, so the row stays in signoff/pending.
 
 2 Blocks
 ========
