@@ -350,8 +350,8 @@ extracted OTA and the schematic of the other cells, one bench at one corner.
        3.5 LSB for 0.5 um.
      - medium
      - Not taken yet: the reference switch of C3 is the 0.5 um swref. The
-       static codes at ff_hot with a 0.6 V common mode are within 0.6 LSB,
-       and the 0.55 V case is not run.
+       static codes at ff_hot with a 0.6 V common mode are within 0.74 LSB
+       (run F in the README), and the 0.55 V case is not run.
      - static_codes at ff_hot; the 0.55 V case in signoff/pending
        (c3_leakage_cm_low)
    * - C8

@@ -65,6 +65,12 @@ order they were met.
    whole run is kept in the README. A conversion costs 156 s of CPU at tt
    on one quiet core, against 119 s with the old 10 ns largest step.
 
+   In run F (README), which has the 0.5 ns largest step, three of the 30
+   adc_offset samples stopped at 0.34, 6.18 and 11.18 us, each with the
+   isolated-well diode of the input switch (xinp.xdi8) named as the trouble
+   node; every other converter run of that sign-off ran to the end. Copies
+   of the three decks with every clock edge 0.25 ns later ran to the end.
+
 1.7 Probes of OUTP and OUTN broke the run
    Cause: a B source reading nodes inside sar_adc made the operating point and
    the transient start fail, and ngspice's vector parser refuses a name that
@@ -243,8 +249,12 @@ order they were met.
    The mixed copy agrees within 0.0002 LSB at every packet. The common-mode
    charge of packet 7 grew from 0.38 to 0.96 fC at tt, because both chains
    now lose charge at each share. int_step at ss_cold (run h_pkt/order_int_ss)
-   met its four rows, with the first packet at 0.045 LSB. adc_offset has not
-   been rerun on this change, so the row stays in signoff/pending.
+   met its four rows, with the first packet at 0.045 LSB. In the whole run
+   of 25 Dec with this change (run F in the README), the last decision's
+   offset reads -7.5 to +7.2 mV with a drift of -1.2 to +0.8 mV, and the 30
+   samples give a sigma of 3.44 mV against 6 mV (three of them from reruns
+   after ngspice stops, see 1.6). adc_static's worst error fell from 0.74 to
+   0.31 LSB at tt and ss_cold, and adc_dynamic's from 0.90 to 0.42 LSB.
 
 2 Blocks
 ========

@@ -17,56 +17,58 @@ unit capacitors.
                └──────────── sar_ctrl (SystemVerilog: levels, DONE, D[7:0]) ◀──────────┘
 ```
 
+
 ## 1 Results
 
-The table below gives every row of the specification as measured now, on
-the schematic (no block is drawn yet), with junction areas and estimated wire
-loads. The worst corner is named; "pending" rows stand in signoff/pending with
-their reason.
+The table below gives every row of the specification and every row of the
+project's own, as measured by run F: `.ci/run` on a clean clone of commit
+061215f with an empty HOME, 25 Dec 2026. The OTA is extracted from its drawn
+layout (C only); every other cell is simulated from its schematic with
+junction areas and estimated wire loads. The worst corner or sample is named,
+and "pending" rows stand in signoff/pending with their reason.
 
-Run A is the `signoff run signoff/orochargesar.toml` inside `.ci/run` on a
-clean clone of commit b25306a, 25 Dec 2026. Run B is a copy of run A's
-adc_power deck with a 5 ns largest step, the setting the bench now has
-(doc/failures.rst 1.6), run in ngspice from run A's folder; `signoff sim
-signoff/orochargesar.toml adc_power --corner tt` on the committed deck gave
-the same 123.657 uW. Run C is
-ngspice on a copy of the ff_hot adc_static deck that `signoff sim` wrote for
-the same circuit, with a 5 ns largest step, which the bench does not use.
+| Row | Limit | Worst value | Corner | Status |
+|-----|-------|-------------|--------|--------|
+| static_codes | <= 1.5 LSB | 0.74 LSB (0.31 at tt and ss_cold) | ff_hot | met |
+| static_codes_cm_high (own row) | <= 1.5 LSB | 0.31 LSB | ss_cold, 0.65 V input common mode | met |
+| conversion_typical | <= 1.5 LSB | 0.42 LSB | tt | met |
+| supply_ripple | <= 1 LSB | 1 LSB (0 at tt and ss_cold) | ff_hot | met |
+| supply_ripple_mismatch | <= 1 LSB | 0 LSB on all 10 samples | tt | met |
+| power | <= 480 uW | 190.9 uW | tt | met |
+| offset_sigma | <= 6 mV | 3.57 mV on 27 of 30 samples; 3.44 mV on 30 with three reruns | tt | pending (tool: ngspice stops 3 samples) |
+| ota_dc_gain | >= 60 dB | 75.1 dB | ff_hot | met |
+| integrator_settling | <= 120 ns | 81.9 ns | ss_cold | met |
+| integrator_settling_cm_high (own row) | <= 120 ns | 83.5 ns | ss_cold, 0.65 V | met |
+| ota_stability | >= 60 deg | 80.9 deg | ff_hot | met |
+| ota_stability_p1 (own row) | >= 60 deg | 71.4 deg | ff_hot | met |
+| ota_stability_autozero (own row) | >= 60 deg | 68.8 deg | ff_hot | met |
+| cmfb_stability | >= 45 deg | 85.9 deg | ss_cold | met |
+| bias_startup | <= 20 us | 7.57 us | ss_cold | met |
+| bias_final_current (own row) | <= 1 % | 0 % | all three | met |
+| bias_startup_off (own row) | <= 5 nA | 0.0007 nA | ff_hot | met |
+| start_bias, start_vcm, start_vx (own rows) | <= 1 %, 1 mV, 1 mV | 0.0004 %, 0.13 mV, 0.21 mV | ff_hot, ss_cold, ss_cold | met |
+| soa_violations (own row) | 0 | 0 | all three | met |
+| integrator_packet (own row) | <= 0.25 LSB | 0.083 LSB | ff_hot | met |
+| integrator_swing (own row) | >= 0 mV | 8.8 mV | ff_hot | met |
+| comparator_kickback (own row) | <= 1 mV | 0.115 mV | ff_hot | met |
+| comparator_soa, comparator_decisions (own rows) | 0 | 0 | all three | met |
+| comparator_delay (own row) | <= 155 ns | 2.33 ns | ss_cold | met |
+| comparator_power (own row) | <= 20 uW | 12.3 uW | tt | met |
+| sndr, sndr_stretch | >= 46 dB, >= 48 dB | - | - | pending: model not built |
+| model_agreement | <= 1 LSB | - | - | pending: model not built |
+| ota_psr_stretch | >= 55 dB | - | - | not built (stretch) |
+| logic_bench, logic_reset | 0 | - | - | pending: not built |
+| logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | - | - | pending: flow not built |
 
-| Row | Limit | Worst value | Corner | Run | Status |
-|-----|-------|-------------|--------|-----|--------|
-| static_codes | <= 1.5 LSB | 1.31 LSB (tt 0.74) | ss_cold | A | pending: ff_hot not measured, ngspice stops; 0.74 LSB in run C |
-| static_codes_cm_high (own row) | <= 1.5 LSB | 1.17 LSB | ss_cold, 0.65 V | A | met |
-| conversion_typical | <= 1.5 LSB | 0.90 LSB | tt | A | met |
-| supply_ripple | <= 1 LSB | 0 LSB | all three | A | met |
-| supply_ripple_mismatch | <= 1 LSB | 1 LSB on 8 of 10 samples | tt | A | pending: samples 5 and 9 stop in ngspice |
-| power | <= 480 uW | 123.7 uW | tt | B | stopped in run A; met in run B |
-| offset_sigma | <= 6 mV | 2.05 mV on 24 of 30 samples | tt | A | pending: samples 27 and 30 stop, sample 23 repeats a decision differently |
-| ota_dc_gain | >= 60 dB | 75.1 dB | ss_cold | A | met |
-| integrator_settling | <= 120 ns | 91.7 ns | ss_cold | A | met |
-| integrator_settling_cm_high (own row) | <= 120 ns | 94.6 ns | ss_cold, 0.65 V | A | met |
-| ota_stability | >= 60 deg | 68.8 deg | ff_hot | A | met |
-| cmfb_stability | >= 45 deg | 85.4 deg | ss_cold | A | met |
-| bias_startup | <= 20 us | 7.57 us | ss_cold | A | met |
-| ota_psr_stretch | >= 55 dB | - | - | - | not built (stretch) |
-| sndr | >= 46 dB | - | - | - | pending: model not built |
-| sndr_stretch | >= 48 dB | - | - | - | not built (stretch) |
-| model_agreement | <= 1 LSB | - | - | - | pending: model not built |
-| logic_bench, logic_reset | 0 | - | - | - | pending: not built |
-| logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | - | - | - | pending: flow not built |
+Run F ended SIGNOFF OPEN for signoff/orochargesar.toml and SIGNOFF PASS for
+signoff/ota.toml, and `make test` printed "89 passed, 0 failed". ngspice
+stopped 3 of the 30 adc_offset samples (doc/failures.rst 1.6); every other
+run went to the end. The offset, the static codes and conversion_typical
+improved after the sharing drive change (doc/failures.rst 1.16), which moved
+the packet sum from 1.08 LSB to within 0.25 LSB.
 
-Run A ended SIGNOFF FAIL: power, supply_ripple_mismatch and offset_sigma
-were not yet on signoff/pending, and ngspice stopped the power run. The
-pending list and the adc_power deck were changed after it, from its results,
-and run A was not repeated. No row is signed off: only a run that ends
-SIGNOFF PASS is, and this one cannot until the model, the logic flow and the
-drawn core exist and the ngspice stops are gone.
-
-The worst integral error comes from charge packets that are a little too
-large: the packets bench gives 0.03 to 0.09 LSB per packet at tt and up to
-0.17 LSB at ff_hot (doc/design_review.rst section 3), and near full scale all
-seven add. The offset search sees the same sum: adc_offset's drift to the last
-decision is about -1.8 mV on every sample.
+No row is signed off: only a run that ends SIGNOFF PASS is, and this one
+cannot until the model, the logic flow and the drawn core exist.
 
 ## 2 Commands
 
@@ -76,9 +78,10 @@ decision is about -1.8 mV on every sample.
 | `make test` | builds everything, runs the project's tests, then `signoff run` on every configuration in signoff/ |
 | `make layout-rules` | measures LU.b and wide-metal spacing on the drawn OTA (layout/README.md section 3) |
 
-`make demo` gave codes 63, 130 and 223 for -0.30, +0.01 and +0.45 V
+`make demo` gave codes 63, 130 and 224 for -0.30, +0.01 and +0.45 V
 (ideal 63.50, 129.63 and 223.50, worst error 0.50 LSB) on 25 Dec 2026, on
-the schematic at tt with the circuit of run A.
+the circuit before the booster capacitors and the sharing drive change; it
+was not rerun on the present circuit.
 
 `make test` ends with a line `N passed, N failed`. A configuration counts as
 passed when signoff ends SIGNOFF PASS or SIGNOFF OPEN.
@@ -89,53 +92,117 @@ The project needs `signoff`, the sign-off command installed on the build
 machine. Its last line is the verdict, and only SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that every failure stands in signoff/pending. Besides it,
 the build uses ngspice 45 with XSPICE d_cosim and Icarus Verilog 13
-(`ivlng`), xschem, Yosys with read_slang, tclsh 8.6, a Python with the
-klayout module (`PYTHON_EXE`, python3 by default) and the IHP SG13G2 PDK
-under `PDK_ROOT`. `.ci/run` installs tcl from Debian where it is missing and
-fails when any other tool is absent.
+(`ivlng`), xschem, Yosys with read_slang, Magic, Netgen and KLayout with the
+kit's set-up, tclsh 8.6, a Python with the klayout module (`PYTHON_EXE`,
+python3 by default) and the IHP SG13G2 PDK under `PDK_ROOT`. `.ci/run`
+installs tcl and make from Debian where they are missing and fails when any
+other tool is absent.
 
 ## 4 Simulation time and CI budget
 
-One 4 us conversion of sar_adc, with the sequencer in d_cosim, was timed on one
-thread with `signoff sim signoff/orochargesar.toml conversion_time`.
-
-| Corner  | Simulated | CPU time | Rate           | Machine load                         |
-|---------|-----------|----------|----------------|--------------------------------------|
-| tt      | 4.67 us   | 77.4 s   | 16.6 s per us  | one run, machine otherwise light      |
-| ss_cold | 4.67 us   | 91.2 s   | 19.5 s per us  | one run, machine otherwise light      |
-| tt      | 4.67 us   | 144.8 s  | 31.0 s per us  | beside six other ngspice runs         |
-| ss_cold | 4.67 us   | 141.3 s  | 30.3 s per us  | beside six other ngspice runs         |
-
-The first two rows were measured before the reference switches became the
-small swref cell (doc/failures.rst 1.11), the last two after it, on
-25 Dec 2026. A run costs nearly twice the CPU time when the eight cores are
-all busy, which is how `signoff run` uses them, so the CI table below uses
-times measured under that load. The `minutes` limits in
-signoff/orochargesar.toml (60 for adc_static, adc_dynamic and adc_power, 45
-for adc_offset, 90 for adc_supply) leave at least twice the longest run seen
-under load.
-
-The next table turns that rate into the CPU time of one `signoff run`.
+Every converter bench runs with one setting, a 0.5 ns largest step
+(doc/failures.rst 1.6), which removed the ngspice stops at clock edges from
+every converter run measured since. The table below gives the ngspice CPU
+time of each bench in run F, eight runs at a time on the eight cores.
 
 | Bench | Runs | CPU time | Longest run |
 |-------|------|----------|-------------|
-| adc_offset | 30 (tt samples) | 313 min | 12.3 min |
-| adc_supply | 13 (3 corners, 10 tt samples) | 268 min | 24.8 min |
-| adc_static | 4 (3 corners, ss_cold at 0.65 V) | 44 min | 14.3 min |
-| adc_power | 1 (tt) | 26 min | 26.1 min |
-| adc_dynamic | 1 (tt) | 14 min | 14.3 min |
-| ota_gain, ota_loop, bias_start, int_step | 13 | under 1 min each | - |
-| all | 62 | 666 min | - |
+| adc_supply | 13 (3 corners, 10 tt samples) | 298 min | 25.8 min |
+| adc_offset | 30 (tt samples, 3 stopped early) | 292 min | 12.3 min |
+| adc_static | 4 (3 corners, ss_cold at 0.65 V) | 104 min | 27.4 min |
+| adc_power | 1 (tt, sar_ctrl as synthesised kit cells) | 55 min | 55.0 min |
+| adc_dynamic | 1 (tt) | 27 min | 27.1 min |
+| adc_soa | 3 | 20 min | 6.8 min |
+| ota_gain, ota_loop, bias_start, comparator, int_step | 16 | under 1 min each | - |
+| all | 71 | about 800 min | - |
 
-These are the ngspice times of run A, with eight runs at a time on the eight
-cores. Five runs stopped early (doc/failures.rst 1.6); run to the end they
-would add roughly 60 CPU minutes. The spec check of run A took 92.6 minutes
-of wall time, nearly all of the 93 minutes of the whole `.ci/run`, so CI
-overruns the 30-minute aim on 8 cores by about 63 minutes. Most of it is the mismatch
-samples of adc_offset and adc_supply, which the specification fixes at 30
-and 10.
+The whole `.ci/run` of run F took 115.5 minutes of wall time (6,929 s, of
+which 6,892 s are the spec check of signoff/orochargesar.toml), against the
+30-minute aim and the 120-minute limit of CI. For its first ten minutes four
+runs of `make robustness` shared the machine. The mismatch samples of
+adc_supply and adc_offset, which the specification fixes at 10 and 30, take
+three quarters of the CPU time, and the long adc_static run of the project's
+0.65 V row starts last and runs alone for the last 20 minutes.
 
-## 5 Layout of the sources
+## 5 Records outside CI
+
+These runs are too long for CI and are make targets. Their results below are
+from 25 Dec 2026, on the schematic of every cell except the OTA, which is
+extracted from its drawn layout.
+
+### 5.1 Robustness
+
+`make robustness` converts 32 static inputs, -0.58 + 1.16 frac(0.5 +
+0.618034 n) V for n = 1 to 32, in four sets of eight (sets 1 and 3 in rising
+order, 2 and 4 in falling order) at tt, ss_cold and ff_hot. The run of
+25 Dec 2026 was made before the sharing drive change (doc/failures.rst 1.16),
+and its codes carry the packet sum of that circuit. The table gives its
+result.
+
+| Figure | Value |
+|--------|-------|
+| Runs stopped by ngspice | 0 of 12 |
+| Conversions | 96 |
+| Worst code error | 1.19 LSB (tt and ff_hot, set 3) |
+| Worst error at ss_cold | 1.02 LSB (set 1) |
+| Start errors at the first sample | at most 0.0004 % (bias), 0.13 mV (VCM), 0.19 mV (VX) |
+| CPU time | 411 minutes, 45 minutes for the longest run |
+
+### 5.2 Crossings
+
+`make crossings` runs each block's bench at the crossings of the
+specification's ranges: ss at 1.08 V and 85 C (ss_hot_low), ss at 1.32 V and
+-40 C (ss_cold_high), ss at 1.08 V and -40 C with the passives at their fast
+corner (ss_cold_passives_bcs), ff at 1.32 V and 85 C with the passives slow
+(ff_hot_passives_wcs), and ff at 1.08 V and 85 C with a 0.65 V input common
+mode (ff_hot_low). The table gives the worst value of each row over those
+five cases, from the run of 25 Dec 2026 before the sharing drive change.
+
+| Row | Limit | Worst value | Case |
+|-----|-------|-------------|------|
+| ota_dc_gain | >= 60 dB | 62.3 dB | ff_hot_low |
+| integrator_settling | <= 120 ns | 69.3 ns | ss_hot_low |
+| integrator_settling_cm_high | <= 120 ns | 70.3 ns | ss_hot_low, 0.65 V |
+| integrator_packet | <= 0.25 LSB | 0.10 LSB | ff_hot_low, 0.65 V |
+| integrator_swing | >= 0 mV | -13.2 mV (missed) | ff_hot_low, 0.65 V |
+| ota_stability | >= 60 deg | 82.0 deg | ff_hot_passives_wcs |
+| ota_stability_p1 | >= 60 deg | 72.8 deg | ff_hot_low |
+| ota_stability_autozero | >= 60 deg | 68.5 deg | ff_hot_low |
+| cmfb_stability | >= 45 deg | 83.8 deg | ss_hot_low |
+| bias_startup | <= 20 us | 8.18 us | ss_hot_low |
+| bias_final_current | <= 1 % | 0 % | all five |
+| soa_violations | 0 | 0 | all five |
+| comparator_kickback | <= 1 mV | 0.105 mV | ff_hot_passives_wcs (three cases) |
+| comparator_decisions | 0 | 0 | three cases |
+| comparator_delay | <= 155 ns | 2.26 ns | ss_cold_passives_bcs (three cases) |
+| comparator_power | <= 20 uW | 18.2 uW | ss_cold_high (three cases) |
+
+The integrator's swing misses at ff_hot_low with a 0.65 V input common mode,
+and ngspice stops the comparator bench at ss_hot_low and at ff_hot_low (the
+runaway of doc/failures.rst 1.6, also with every clock edge moved by 0.25 ns
+and with a 0.5 ns largest step), so the comparator rows cover three of the
+five cases. Both stand in signoff/pending. The switches bench keeps the flip
+switch between 406 and 1,120 ohm and the autozero switch between 941 and
+1,833 ohm over the four range crossings.
+
+### 5.3 Mismatch records
+
+`make static-sample` (adc_static on two fixed-seed mismatch samples) and
+`make offset-corners` (adc_offset's 30 samples at ss_cold and ff_hot) were
+not run for this circuit; both stand in signoff/pending.
+
+## 6 Layout
+
+Only the OTA is drawn so far (layout/README.md), by layout/sar_core.tcl in
+Magic. It is 8,021 um2, passes the kit's DRC and LVS in signoff/ota.toml, and
+its C-only extraction replaces its schematic in every converter bench.
+scripts/layout_rules.py measures LU.b and the wide-metal spacing on it: no
+violation, with the farthest N+ point 14.05 um from a substrate tie. The
+capacitor array and the switches are not drawn yet.
+
+![OTA layout](doc/ota_layout.png)
+
+## 7 Layout of the sources
 
 | Folder    | Contents                                                              |
 |-----------|-----------------------------------------------------------------------|
@@ -143,7 +210,9 @@ and 10.
 | spice/    | sar_net, sar_core and sar_adc, hand-written SPICE above the leaves    |
 | rtl/      | sar_ctrl, the sequencer and code register                             |
 | benches/  | ngspice testbenches, their include files and the search sequencer    |
+| layout/   | the Magic script of the drawn cells and the picture script            |
+| records/  | the configuration of the runs outside CI (crossings, mismatch sample)  |
 | scripts/  | schematic writer, synthesis, netlist converter and measurement scripts |
-| signoff/  | the configuration, the locked limits and the pending list             |
+| signoff/  | the configurations, the locked limits and the pending list            |
 | tests/    | known-answer tests of the measurement scripts                          |
-| doc/      | design review record and design failures                               |
+| doc/      | design review record, design failures and the layout picture          |
