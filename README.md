@@ -101,8 +101,9 @@ other tool is absent.
 ## 4 Simulation time and CI budget
 
 Every converter bench runs with one setting, a 0.5 ns largest step
-(doc/failures.rst 1.6), which removed the ngspice stops at clock edges from
-every converter run measured since. The table below gives the ngspice CPU
+(doc/failures.rst 1.6). It removed the ngspice stops at clock edges from the
+runs measured before run F, but run F still stopped 3 of its 30 adc_offset
+samples. The table below gives the ngspice CPU
 time of each bench in run F, eight runs at a time on the eight cores.
 
 | Bench | Runs | CPU time | Longest run |
@@ -114,7 +115,7 @@ time of each bench in run F, eight runs at a time on the eight cores.
 | adc_dynamic | 1 (tt) | 27 min | 27.1 min |
 | adc_soa | 3 | 20 min | 6.8 min |
 | ota_gain, ota_loop, bias_start, comparator, int_step | 16 | under 1 min each | - |
-| all | 71 | about 800 min | - |
+| all | 68 | about 800 min | - |
 
 The whole `.ci/run` of run F took 115.5 minutes of wall time (6,929 s, of
 which 6,892 s are the spec check of signoff/orochargesar.toml), against the
