@@ -218,10 +218,11 @@ def wide_spacing(layout, top):
         # Facing edges with their parallel run
         required = dbu(layout, space)
         search = required + dbu(layout, SEARCH_MARGIN)
+        least_run = dbu(layout, run)
         pairs = sides.separation_check(metal.edges(), search, False,
                                        db.Metrics.Projection, None, None, None)
         for pair in pairs.each():
-            if min(pair.first.length(), pair.second.length()) <= dbu(layout, run):
+            if min(pair.first.length(), pair.second.length()) <= least_run:
                 continue
             distance = pair.distance()
             if distance < required:
