@@ -256,6 +256,14 @@ order they were met.
    after ngspice stops, see 1.6). adc_static's worst error fell from 0.74 to
    0.31 LSB at tt and ss_cold, and adc_dynamic's from 0.90 to 0.42 LSB.
 
+1.17 Misses at the crossings
+   Cause: not analysed yet. make crossings (25 Dec, before the sharing drive
+   change, schematic with the extracted OTA) left int_step at ff, 1.08 V,
+   85 C with a 0.65 V input common mode 13.2 mV short of the +-0.3 V swing
+   about mid-supply, and ngspice stopped the comparator bench at ss_hot_low
+   and ff_hot_low with the runaway of 1.6.
+   Fix: none yet; both stand in signoff/pending.
+
 2 Blocks
 ========
 
