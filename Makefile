@@ -45,7 +45,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/ota.gds
 
-build/layout/ota.gds: layout/sar_core.tcl
+build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }

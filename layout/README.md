@@ -1,7 +1,9 @@
 # Drawn core
 
 The core of orochargesar is drawn by one Magic script, `sar_core.tcl`, run by
-`make layout` from the project root. It writes `build/layout/ota.gds`, which
+`make layout` from the project root. It sources `common.tcl` (rules, painting
+and the row machinery shared by every cell) and one file per cell, such as
+`ota.tcl`. It writes `build/layout/ota.gds`, which
 signoff/ota.toml checks (DRC, LVS, extraction) and which
 signoff/orochargesar.toml simulates as the extracted OTA. The capacitor
 network and the switches will be added to the same script as cells of their
