@@ -111,7 +111,3 @@ C {lab_pin.sym} 2460.0 520.0 0 0 {name=l63 sig_type=std_logic lab=ONB}
 C {lab_pin.sym} 2500.0 550.0 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2500.0 520.0 0 0 {name=l65 sig_type=std_logic lab=VSS}
 T {pulls the gate to VSS when off} 2400 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 520 0 0 {name=WG model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 3000.0 490.0 0 0 {name=l66 sig_type=std_logic lab=G}
-C {lab_pin.sym} 3000.0 550.0 0 0 {name=l67 sig_type=std_logic lab=VSS}
-T {gate wiring} 2920 580 0 0 0.2 0.2 {}

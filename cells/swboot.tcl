@@ -58,5 +58,3 @@ pmos M7 GATEP ON VDD VDD 1u 0.13u 1 "turns M3 off at the falling edge before the
 nmos M8 G VDD MID MID 1u 0.13u 1 "cascode, holds MID near VDD - Vth so neither device sees more than 1.4 V"
 part sg13g2_pr/isolbox.sym DI8 {isosub MID nwell VDD sub! VSS} {model isolbox l 4u w 4u spiceprefix X} "isolated p-well of M8, ring on VDD"
 nmos M9 MID ONB VSS VSS 0.5u 0.13u 1 "pulls the gate to VSS when off"
-
-wire WG G VSS 2f "gate wiring"
