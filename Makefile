@@ -43,12 +43,19 @@ clean:
 # ---------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ota.gds
+SWITCHES   := swboot swref swgate swnmos swshare swtee
+SWITCH_GDS := $(SWITCHES:%=build/layout/%.gds)
 
-build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl
+layout: build/layout/ota.gds $(SWITCH_GDS)
+
+build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl layout/switches.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }
+
+# The same Magic run writes the switch cells
+$(SWITCH_GDS): build/layout/ota.gds
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for $(basename $(@F))"; exit 1; }
 
 # LU.b and wide-metal spacing of the OTA
 .PHONY: layout-rules

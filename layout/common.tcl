@@ -63,12 +63,15 @@ proc add_unique {listname value} {
 #
 # A segment is one diffusion: {width {net gate net gate ... net} ?dummy?},
 # where a gate is NET/LENGTH. Neighbouring fingers share the column between
-# them.
-proc row {name type segments} {
+# them. A row whose tie is not on its rail (a well on its own net) names
+# that net last.
+proc row {name type segments {rail ""}} {
     global plan
     lappend plan(rows) $name
     set plan($name,type) $type
     set plan($name,segments) $segments
+    if {$rail eq ""} { set rail [rail_of $type] }
+    set plan($name,rail) $rail
 }
 
 # Pairs of fingers around each drain, sources on the rail, and one dummy at
@@ -140,7 +143,7 @@ proc place_rows {x0} {
     set plan(right) $x0
     set index 0
     foreach name $plan(rows) {
-        set rail [rail_of $plan($name,type)]
+        set rail $plan($name,rail)
         set x $x0
         set plan($name,index) $index
         set plan($name,height) 0
@@ -184,10 +187,11 @@ proc place_rows {x0} {
 # a Metal3 trunk. Nets are taken in the order given, and each goes to the free
 # slot nearest the mean of its devices; two trunks share a slot only if their
 # channel spans do not meet. Trunks with meeting spans keep one free slot
-# between them, and two beside a quiet net, because trunks run parallel for
-# tens of microns: at the bare Metal3 spacing the folding nodes and the
-# booster loops coupled 8 to 10 fF each.
-proc assign_trunks {nets ports caps quiet} {
+# between them (spare), and two beside a quiet net, because trunks run
+# parallel for tens of microns: at the bare Metal3 spacing the folding nodes
+# and the booster loops coupled 8 to 10 fF each. Bottom nets reach the
+# bottom edge.
+proc assign_trunks {nets ports caps quiet {bottom {}} {spare 1}} {
     global plan rule
     foreach net $nets {
         set span {}
@@ -207,6 +211,7 @@ proc assign_trunks {nets ports caps quiet} {
             }
         }
         if {$net in $ports} { lappend span $plan(top_ordinal) }
+        if {$net in $bottom} { lappend span -1 }
         set low [tcl::mathfunc::min {*}$span]
         set high [tcl::mathfunc::max {*}$span]
         set mean [expr {[tcl::mathfunc::round [expr {double([::tcl::mathop::+ {*}$xs]) / [llength $xs]}]]}]
@@ -217,7 +222,7 @@ proc assign_trunks {nets ports caps quiet} {
             set free 1
             foreach other [array names plan -glob slot,*] {
                 lassign [split $other ,] - other_slot other_net
-                set keep [expr {($net in $quiet || $other_net in $quiet) ? 2 : 1}]
+                set keep [expr {($net in $quiet || $other_net in $quiet) ? 2 : $spare}]
                 if {abs($other_slot - $slot) > $keep} { continue }
                 lassign $plan($other) other_low other_high
                 if {$low <= $other_high && $other_low <= $high} { set free 0; break }
@@ -324,7 +329,7 @@ proc track_y {name kind net} {
 proc draw_row {name} {
     global plan rule
     set type $plan($name,type)
-    set rail [rail_of $type]
+    set rail $plan($name,rail)
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set diff_contact [expr {$type eq "n" ? "ndc" : "pdc"}]
     set base $plan($name,y)
@@ -424,14 +429,29 @@ proc draw_tracks {name} {
     }
 
     # The tie strip joins the rail trunk through Metal2 beside it
-    set rail [rail_of $plan($name,type)]
+    set rail $plan($name,rail)
     set x $plan(trunk,$rail)
     set y $plan($name,tie)
-    draw m1 [expr {$x - 1000}] [expr {$y - 130}] [expr {$plan($name,end) - 50}] [expr {$y + 130}]
-    draw m2 [expr {$x - 650}] [expr {$y - 150}] [expr {$x + 650}] [expr {$y + 150}]
-    draw_via via1 [expr {$x - 500}] $y
-    draw_via via2 [expr {$x + 500}] $y
+    if {[info exists plan(narrow_rails)]} {
+        join_tie $name $x $y
+    } else {
+        draw m1 [expr {$x - 1000}] [expr {$y - 130}] [expr {$plan($name,end) - 50}] [expr {$y + 130}]
+        draw m2 [expr {$x - 650}] [expr {$y - 150}] [expr {$x + 650}] [expr {$y + 150}]
+        draw_via via1 [expr {$x - 500}] $y
+        draw_via via2 [expr {$x + 500}] $y
+    }
     lappend plan(span,$rail) $y
+}
+
+# A trunk no wider than a track takes the tie through stacked vias
+proc join_tie {name x y} {
+    global plan
+    set x1 [expr {min($x - 150, $plan(rows_x) + 50)}]
+    set x2 [expr {max($x + 150, $plan($name,end) - 50)}]
+    draw m1 $x1 [expr {$y - 130}] $x2 [expr {$y + 130}]
+    draw m2 [expr {$x - 300}] [expr {$y - 150}] [expr {$x + 300}] [expr {$y + 150}]
+    draw_via via1 $x $y
+    draw_via via2 $x $y
 }
 
 proc draw_trunks {ports} {

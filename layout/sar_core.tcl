@@ -9,6 +9,7 @@ file mkdir $output
 
 source layout/common.tcl
 source layout/ota.tcl
+source layout/switches.tcl
 
 # ---------------------------------------------------------------------------
 # Output
@@ -17,4 +18,5 @@ draw_ota
 select top cell
 puts "ota: [box values]"
 gds write [file join $output ota.gds]
+draw_switches $output
 quit -noprompt

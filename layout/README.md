@@ -160,3 +160,88 @@ their nearest long neighbour is 1.7 um away over a 12.7 um run (rule 0.6 um).
 `--check lub` or `--check metal` runs one rule. `--sample NAME` writes one
 of the test geometries of tests/cases/layout_rules to a temporary GDS file
 and measures it, so no GDS file is committed.
+
+## 4 Switch cells
+
+The six switch cells are drawn by `switches.tcl`, each as a Magic cell named
+as its schematic, and the same run of `sar_core.tcl` writes each to
+`build/layout/NAME.gds`. They use the row machinery of `common.tcl`. The
+rails are 0.6 um Metal3 trunks left of the rows, and each row tie reaches
+its rail through stacked Via1 and Via2. Trunks of ordinary nets may take
+neighbouring slots, because they run for a few microns only, while A, B and
+the boosted gate G keep two free slots and never share neighbouring tracks.
+Each dummy is a single finger of half the switch width with both sides on
+its own pin, as the tables give it.
+
+### 4.1 Cells
+
+The cells are listed below with their bounding boxes.
+
+| Cell | Size (um) | Area (um2) | Rows | Devices from the bottom row up |
+|------|-----------|------------|------|--------------------------------|
+| swnmos | 5.12 x 6.30 | 32.3 | 1 | MDA, MN, MDB |
+| swshare | 8.10 x 12.50 | 101.3 | 2 | MNA, MN, MNB, then MPA, MP, MPB in the VDD well |
+| swtee | 5.30 x 4.60 | 24.4 | 1 | MA and MB sharing MID, and MC |
+| swboot | 21.80 x 26.50 | 577.7 | 4 | delay PMOS and M7, delay NMOS with M1, MCD and M9, then MS, M4, M5 and M6, then M2 and M3 in the TOP well |
+| swref | 21.80 x 25.00 | 545.0 | 4 | as swboot, MS 0.5 um |
+| swgate | 21.80 x 24.90 | 542.8 | 4 | as swboot, MS 1 um, boost from B |
+
+### 4.2 Ports
+
+Every port is a Metal3 label on the last 0.3 um of its trunk at the edge.
+A and B end on the top edge, which faces the capacitor array, and the other
+ports on the bottom edge. The table gives the trunk centres in um from the
+left edge. Signal trunks are 0.3 um wide and rails 0.6 um.
+
+| Cell | A | B | ON | ONB | BIAS | VDD | VSS |
+|------|---|---|----|-----|------|-----|-----|
+| swnmos | 2.15 | 4.55 | 3.35 | 2.75 | | | 0.30 |
+| swshare | 3.15 | 5.55 | 7.35 | 7.95 | | 0.30 | 1.30 |
+| swtee | 1.55 | 3.35 | 2.15 | 3.95 | 5.15 | | 0.30 |
+| swboot | 14.45 | 18.05 | 18.05 | 18.65 | | 12.20 | 13.20 |
+| swref | 14.45 | 18.05 | 18.05 | 18.65 | | 12.20 | 13.20 |
+| swgate | 14.45 | 18.05 | 18.05 | 18.65 | | 12.20 | 13.20 |
+
+In the bootstrapped cells B and ON share one slot, B above the switch row
+and ON below it.
+
+### 4.3 Bootstrapped cells
+
+swboot, swref and swgate are one plan with their own switch width and
+driven side. The switch row and the TOP row above it hold every device on G
+but the cascode M8, which sits in its isolated p-well at the top of a
+column left of the rails. The 100 fF boot capacitor CB fills the rest of
+that column. Both reach their trunks on Metal4, and MID leaves M8's box over
+the top of its ring, 2 um from G. Magic's extraction of the drawn cells
+gives G 3.8 fF of wiring capacitance in swboot (3.7 fF in swref and 3.6 fF
+in swgate),
+of which 1.2 fF is to VSS, 0.7 fF to TOP and 0.6 fF to A and B together.
+
+The isolated p-well is drawn as Magic draws the kit's isolbox: nBuLay under
+an NWell ring whose tie is on VDD, with the tap of MID beside M8's source
+and M8's gate tied to the ring. The isolated NMOS rules set its size. The
+ring overlaps nBuLay by 0.65 um (nmosi.d), nBuLay encloses the active areas
+by 1.24 um (nmosi.b), and the active areas are 0.59 um from the ring
+(nmosi.c). The box is 4.71 by 4.28 um over its NWell, so it is larger than
+the 4 by 4 um of DI8 in the schematic, which cannot hold a 1 um device.
+Magic extracts no device for the box, only the isolated p-well as M8's body
+on MID. Because the schematic holds an isolbox, signoff extracts these
+cells with the kit's KLayout deck, and its schematic reader does not accept
+the isolbox. The three cells therefore do not pass LVS yet, although they
+match their schematics without DI8 (16 devices and 6 ports each).
+
+### 4.4 Layout rules
+
+`scripts/layout_rules.py` gives the figures below on the six cells. The
+worst Metal3 space is always next to a 0.6 um rail.
+
+| Figure | swnmos | swshare | swtee | swboot | swref | swgate |
+|--------|--------|---------|-------|--------|-------|--------|
+| lub_nplus_areas | 3 | 3 | 2 | 7 | 7 | 7 |
+| lub_ties | 1 | 1 | 1 | 3 | 3 | 3 |
+| lub_violations | 0 | 0 | 0 | 0 | 0 | 0 |
+| lub_worst_um | 3.250 | 2.850 | 2.150 | 3.300 | 3.250 | 3.250 |
+| metal_wide_lines | 1 | 2 | 1 | 4 | 4 | 4 |
+| metal_space_violations | 0 | 0 | 0 | 0 | 0 | 0 |
+| metal_space_worst_um | 1.400 | 0.400 | 0.800 | 0.400 | 0.400 | 0.400 |
+| metal_space_worst_layer | Metal3 | Metal3 | Metal3 | Metal3 | Metal3 | Metal3 |
