@@ -43,12 +43,18 @@ clean:
 # ---------------------------------------------------------------------------
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: build/layout/ota.gds
+layout: build/layout/ota.gds build/layout/capnet.gds
 
 build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }
+
+# sar_core.tcl draws every cell in one run, so the array is redrawn with the
+# OTA as well as on its own changes.
+build/layout/capnet.gds: layout/sar_core.tcl layout/common.tcl layout/capnet.tcl build/layout/ota.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for capnet"; exit 1; }
 
 # LU.b and wide-metal spacing of the OTA
 .PHONY: layout-rules

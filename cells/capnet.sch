@@ -60,51 +60,75 @@ C {sg13g2_pr/cap_cmim.sym} 1960 260 0 0 {name=C4 model=cap_cmim w=14.09u l=14.09
 C {lab_pin.sym} 1960.0 230.0 0 0 {name=l19 sig_type=std_logic lab=Y4}
 C {lab_pin.sym} 1960.0 290.0 0 0 {name=l20 sig_type=std_logic lab=R4}
 T {C4, delivers the negative packet} 1880 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2480 260 0 0 {name=WXP model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 2480.0 230.0 0 0 {name=l21 sig_type=std_logic lab=XP}
+C {sg13g2_pr/cap_cmim.sym} 2480 260 0 0 {name=CD1 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 2480.0 230.0 0 0 {name=l21 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2480.0 290.0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {X+ spans Cint, Coff and two chain switches} 2400 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 260 0 0 {name=WXN model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 3000.0 230.0 0 0 {name=l23 sig_type=std_logic lab=XN}
+T {dummy, the array unit so its edges match} 2400 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 260 0 0 {name=CD2 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000.0 230.0 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3000.0 290.0 0 0 {name=l24 sig_type=std_logic lab=VSS}
-T {X- mirror of X+} 2920 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 520 0 0 {name=WBP model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 400.0 490.0 0 0 {name=l25 sig_type=std_logic lab=BP}
+T {dummy, the array unit so its edges match} 2920 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 520 0 0 {name=CD3 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 400.0 490.0 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400.0 550.0 0 0 {name=l26 sig_type=std_logic lab=VSS}
-T {Cint+ bottom plate to input and flip switches} 320 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 520 0 0 {name=WBN model=cparasitic C=8f spiceprefix=X}
-C {lab_pin.sym} 920.0 490.0 0 0 {name=l27 sig_type=std_logic lab=BN}
+T {dummy, the array unit so its edges match} 320 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 520 0 0 {name=CD4 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 920.0 490.0 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 550.0 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {Cint- bottom plate} 840 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 520 0 0 {name=WZP model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1440.0 490.0 0 0 {name=l29 sig_type=std_logic lab=ZP}
+T {dummy, the array unit so its edges match} 840 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 520 0 0 {name=CD5 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440.0 490.0 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440.0 550.0 0 0 {name=l30 sig_type=std_logic lab=VSS}
-T {Coff+ to OTA gate} 1360 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 520 0 0 {name=WZN model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1960.0 490.0 0 0 {name=l31 sig_type=std_logic lab=ZN}
+T {dummy, the array unit so its edges match} 1360 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 520 0 0 {name=CD6 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960.0 490.0 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960.0 550.0 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {Coff- to OTA gate} 1880 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2480 520 0 0 {name=WR1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2480.0 490.0 0 0 {name=l33 sig_type=std_logic lab=R1}
+T {dummy, the array unit so its edges match} 1880 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 520 0 0 {name=CD7 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 2480.0 490.0 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2480.0 550.0 0 0 {name=l34 sig_type=std_logic lab=VSS}
-T {chain node, equal to R2 so a share halves} 2400 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3000 520 0 0 {name=WR2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 3000.0 490.0 0 0 {name=l35 sig_type=std_logic lab=R2}
+T {dummy, the array unit so its edges match} 2400 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 520 0 0 {name=CD8 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000.0 490.0 0 0 {name=l35 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3000.0 550.0 0 0 {name=l36 sig_type=std_logic lab=VSS}
-T {chain node, equal to R1} 2920 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 400 780 0 0 {name=WR3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400.0 750.0 0 0 {name=l37 sig_type=std_logic lab=R3}
+T {dummy, the array unit so its edges match} 2920 580 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 780 0 0 {name=CD9 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 400.0 750.0 0 0 {name=l37 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400.0 810.0 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {chain node, equal to R4} 320 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 920 780 0 0 {name=WR4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 920.0 750.0 0 0 {name=l39 sig_type=std_logic lab=R4}
+T {dummy, the array unit so its edges match} 320 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 780 0 0 {name=CD10 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 920.0 750.0 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920.0 810.0 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {chain node, equal to R3} 840 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1440 780 0 0 {name=WY2 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1440.0 750.0 0 0 {name=l41 sig_type=std_logic lab=Y2}
+T {dummy, the array unit so its edges match} 840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 780 0 0 {name=CD11 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440.0 750.0 0 0 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1440.0 810.0 0 0 {name=l42 sig_type=std_logic lab=VSS}
-T {C2 X plate to rest and delivery switches} 1360 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1960 780 0 0 {name=WY4 model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 1960.0 750.0 0 0 {name=l43 sig_type=std_logic lab=Y4}
+T {dummy, the array unit so its edges match} 1360 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 780 0 0 {name=CD12 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960.0 750.0 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1960.0 810.0 0 0 {name=l44 sig_type=std_logic lab=VSS}
-T {C4 X plate to rest and delivery switches} 1880 840 0 0 0.2 0.2 {}
+T {dummy, the array unit so its edges match} 1880 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2480 780 0 0 {name=CD13 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 2480.0 750.0 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2480.0 810.0 0 0 {name=l46 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 2400 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 780 0 0 {name=CD14 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000.0 750.0 0 0 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3000.0 810.0 0 0 {name=l48 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 2920 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 1040 0 0 {name=CD15 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 400.0 1010.0 0 0 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400.0 1070.0 0 0 {name=l50 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 320 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 1040 0 0 {name=CD16 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 920.0 1010.0 0 0 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920.0 1070.0 0 0 {name=l52 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 840 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1440 1040 0 0 {name=CD17 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1440.0 1010.0 0 0 {name=l53 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440.0 1070.0 0 0 {name=l54 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 1360 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1960 1040 0 0 {name=CD18 model=cap_cmim w=14.09u l=14.09u m=1 spiceprefix=X}
+C {lab_pin.sym} 1960.0 1010.0 0 0 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960.0 1070.0 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {dummy, the array unit so its edges match} 1880 1100 0 0 0.2 0.2 {}

@@ -21,16 +21,9 @@ mim C2 Y2 R2 14.09u 14.09u "C2, delivers the positive packet"
 mim C3 VX R3 14.09u 14.09u "C3, X plate rests on VX"
 mim C4 Y4 R4 14.09u 14.09u "C4, delivers the negative packet"
 
-# Wire loads
-wire WXP XP VSS 12f "X+ spans Cint, Coff and two chain switches"
-wire WXN XN VSS 12f "X- mirror of X+"
-wire WBP BP VSS 8f "Cint+ bottom plate to input and flip switches"
-wire WBN BN VSS 8f "Cint- bottom plate"
-wire WZP ZP VSS 4f "Coff+ to OTA gate"
-wire WZN ZN VSS 4f "Coff- to OTA gate"
-wire WR1 R1 VSS 5f "chain node, equal to R2 so a share halves"
-wire WR2 R2 VSS 5f "chain node, equal to R1"
-wire WR3 R3 VSS 5f "chain node, equal to R4"
-wire WR4 R4 VSS 5f "chain node, equal to R3"
-wire WY2 Y2 VSS 6f "C2 X plate to rest and delivery switches"
-wire WY4 Y4 VSS 6f "C4 X plate to rest and delivery switches"
+# Dummy ring
+# Both plates on VSS. The ring gives every array unit the same neighbours, so
+# the edge units etch like the inner ones.
+for {set index 1} {$index <= 18} {incr index} {
+    mim CD$index VSS VSS 14.09u 14.09u "dummy, the array unit so its edges match"
+}

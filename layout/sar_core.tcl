@@ -9,6 +9,7 @@ file mkdir $output
 
 source layout/common.tcl
 source layout/ota.tcl
+source layout/capnet.tcl
 
 # ---------------------------------------------------------------------------
 # Output
@@ -17,4 +18,9 @@ draw_ota
 select top cell
 puts "ota: [box values]"
 gds write [file join $output ota.gds]
+
+draw_capnet
+select top cell
+puts "capnet: [box values]"
+gds write [file join $output capnet.gds]
 quit -noprompt

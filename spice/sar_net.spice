@@ -5,6 +5,22 @@
 + IN INB FL FLB XR XRB AZ AZB PR PRB SH SHB RF RFB RS RSB ST STB CR CRB
 xcaps  XP XN BP BN ZP ZN R1 R2 R3 R4 Y2 Y4 VX VSS capnet
 
+* Wire loads of capnet
+* Estimated before layout and kept here, above the drawn cell, because LVS
+* refuses them as ideal elements.
+xwxp   XP VSS cparasitic C=12f
+xwxn   XN VSS cparasitic C=12f
+xwbp   BP VSS cparasitic C=8f
+xwbn   BN VSS cparasitic C=8f
+xwzp   ZP VSS cparasitic C=4f
+xwzn   ZN VSS cparasitic C=4f
+xwr1   R1 VSS cparasitic C=5f
+xwr2   R2 VSS cparasitic C=5f
+xwr3   R3 VSS cparasitic C=5f
+xwr4   R4 VSS cparasitic C=5f
+xwy2   Y2 VSS cparasitic C=6f
+xwy4   Y4 VSS cparasitic C=6f
+
 * Sampling and flip, bootstrapped from the driven side
 xinp   INP BP IN INB VDD VSS swboot
 xinn   INN BN IN INB VDD VSS swboot

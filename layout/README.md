@@ -5,9 +5,9 @@ The core of orochargesar is drawn by one Magic script, `sar_core.tcl`, run by
 and the row machinery shared by every cell) and one file per cell, such as
 `ota.tcl`. It writes `build/layout/ota.gds`, which
 signoff/ota.toml checks (DRC, LVS, extraction) and which
-signoff/orochargesar.toml simulates as the extracted OTA. The capacitor
-network and the switches will be added to the same script as cells of their
-own. No GDS or extraction output is committed.
+signoff/orochargesar.toml simulates as the extracted OTA, and
+`build/layout/capnet.gds` (section 4). The switches will be added to the
+same script as cells of their own. No GDS or extraction output is committed.
 
 ## 1 OTA cell
 
@@ -160,3 +160,71 @@ their nearest long neighbour is 1.7 um away over a 12.7 um run (rule 0.6 um).
 `--check lub` or `--check metal` runs one rule. `--sample NAME` writes one
 of the test geometries of tests/cases/layout_rules to a temporary GDS file
 and measures it, so no GDS file is committed.
+
+## 4 Capacitor network cell
+
+The capacitor network is cell `capnet`, drawn by `capnet.tcl`. It is
+97.76 um wide and 135.23 um high (13,220 um2), and every port is on the
+bottom edge, which faces the switches and the OTA. The ten 300 fF cap_cmim
+units (14.09 um square) sit in five rows of two, mirrored about the vertical
+axis of the cell, inside a ring of 18 dummy units with both plates on VSS.
+The dummies are devices CD1 to CD18 of cells/capnet.tcl, so LVS matches 28
+devices.
+
+The rows are listed below from the bottom up, each unit with its top plate
+first. A dummy column stands on each side of the five active rows as well.
+
+| Row | Left of the axis | Right of the axis |
+|-----|------------------|-------------------|
+| 6 | dummy | dummy |
+| 5 | CIN2 (XN, BN) | CIP2 (XP, BP) |
+| 4 | COP (ZP, XP) | CON (ZN, XN) |
+| 3 | CIP1 (XP, BP) | CIN1 (XN, BN) |
+| 2 | C1 (VX, R1) | C3 (VX, R3) |
+| 1 | C2 (Y2, R2) | C4 (Y4, R4) |
+| 0 | dummy | dummy |
+
+Cint+ and Cint- are a cross-coupled quad over rows 3 and 5, so both have
+their centroid on the axis at row 4, where Coff+ and Coff- are mirror
+images. Each chain pair shares one column, and the two chains mirror each
+other.
+
+Each unit has the plate stubs of `draw_mim`, turned to face one vertical
+channel, and Metal4 takes each stub to a Metal3 trunk that runs straight
+down to its port. The outer channels carry the integrator nets (BP, XP and
+ZP on the left, their twins on the right) and the centre channel carries the
+chain and rest nodes, so no X plate or OTA gate trunk runs beside a chain
+node. CIN2 and CIP2 reach the outer channels through Metal4 links in the
+7.2 um gap above row 5, between VSS tracks, and a Metal3 spine on the axis
+ties those tracks to the top row of dummies. VSS shields separate the signal
+trunks, except ZP and XP, whose coupling only adds to Coff. Every row gap
+above an active row holds a VSS fence of Metal5 (2 um) and TopMetal1
+(1.64 um), because plates 1 um apart coupled 0.8 fF between bottom plates and
+0.75 fF between top plates.
+
+The two sharing nodes of a chain must carry the same capacitance, since a
+difference of 1 fF moves every share by about 0.16%. The R2 and R4 trunks
+therefore run on above their stubs to 150 nm below the R1 and R3 stubs, which
+makes up for their longer links, and the extracted nodes agree within
+0.01 fF. A change in the centre channel must keep that balance.
+
+The ports are Metal3 labels at the bottom edge, listed below with their
+trunk centres. The unlabelled VSS shields also reach the edge, on a 0.9 um
+pitch with the port trunks.
+
+| Port | x (um) | Port | x (um) |
+|------|--------|------|--------|
+| BP | 18.79 | VX | 48.88 |
+| XP | 20.59 | R4 | 50.68 |
+| ZP | 21.49 | R3 | 52.48 |
+| Y2 | 43.48 | Y4 | 54.28 |
+| R1 | 45.28 | ZN | 76.27 |
+| R2 | 47.08 | XN | 77.17 |
+| VSS | 47.98 | BN | 78.97 |
+
+The cell has no substrate tie, so Magic puts the substrate capacitance of
+every net (1.5 to 10.9 fF) on a floating node named untied_substrate. In
+the core the substrate is VSS. `scripts/layout_rules.py` exits non-zero on
+this cell because it has no Activ; with `--check metal` it finds 21 wide
+lines and no spacing violation, the least margin being 0.70 um on Metal5
+against a rule of 0.60 um.
