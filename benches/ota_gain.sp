@@ -41,6 +41,19 @@ x1 vdd vss gp gn op on vcm ib p1 p1b p2 p2b vc vc ota
 * Cint sits on the outputs as after the flip, and C2 and C4 stay on X, so
 * each packet is a step on their far plates.
 xcaps xp xn op on gn gp r1 dp r3 dn xp xn vx vss capnet
+* Wire loads of the array, as spice/sar_net.spice gives them
+xwxp   xp   vss cparasitic c=12f
+xwxn   xn   vss cparasitic c=12f
+xwbp   op   vss cparasitic c=8f
+xwbn   on   vss cparasitic c=8f
+xwzp   gn   vss cparasitic c=4f
+xwzn   gp   vss cparasitic c=4f
+xwr1   r1   vss cparasitic c=5f
+xwr2   dp   vss cparasitic c=5f
+xwr3   r3   vss cparasitic c=5f
+xwr4   dn   vss cparasitic c=5f
+xwy2   xp   vss cparasitic c=6f
+xwy4   xn   vss cparasitic c=6f
 rr1   r1 vx 1e9
 rr3   r3 vx 1e9
 

@@ -57,6 +57,19 @@ ipn 0 onx dc 0 ac 0
 * ---------------------------------------------------------------------------
 * X+ reaches the OTA through Coff+ at GN, whose own-side output is OP.
 xcaps xp xn bp bn gn gp r1 r2 r3 r4 y2 y4 vx vss capnet
+* Wire loads of the array, as spice/sar_net.spice gives them
+xwxp   xp   vss cparasitic c=12f
+xwxn   xn   vss cparasitic c=12f
+xwbp   bp   vss cparasitic c=8f
+xwbn   bn   vss cparasitic c=8f
+xwzp   gn   vss cparasitic c=4f
+xwzn   gp   vss cparasitic c=4f
+xwr1   r1   vss cparasitic c=5f
+xwr2   r2   vss cparasitic c=5f
+xwr3   r3   vss cparasitic c=5f
+xwr4   r4   vss cparasitic c=5f
+xwy2   y2   vss cparasitic c=6f
+xwy4   y4   vss cparasitic c=6f
 
 xrstp xp vx xr xrb vss swnmos
 xrstn xn vx xr xrb vss swnmos

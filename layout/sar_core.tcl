@@ -10,6 +10,7 @@ file mkdir $output
 source layout/common.tcl
 source layout/ota.tcl
 source layout/switches.tcl
+source layout/capnet.tcl
 
 # ---------------------------------------------------------------------------
 # Output
@@ -19,4 +20,9 @@ select top cell
 puts "ota: [box values]"
 gds write [file join $output ota.gds]
 draw_switches $output
+
+draw_capnet
+select top cell
+puts "capnet: [box values]"
+gds write [file join $output capnet.gds]
 quit -noprompt
