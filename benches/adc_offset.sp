@@ -3,13 +3,13 @@
 * ---------------------------------------------------------------------------
 * Stimulus from the search sequencer
 * ---------------------------------------------------------------------------
-* search.sv sets the input word: a conversion at 0 V, four bit-7 trials
+* search.sv sets the input word: a conversion at 0 V, three bit-7 trials
 * around the threshold that its code gives, and a repeat of the first trial.
 .param period = 333.333n
 .param vcm_in = 0.6
 .param step = {1.2/256/32}
-.param tstop = {38.5*period}
-.param settled_at = {36*period}
+.param tstop = {33.5*period}
+.param settled_at = {31*period}
 
 vvdd vdd_src 0 {vdd}
 
@@ -74,12 +74,12 @@ binn   inn_src 0 v = vcm_in - v(vin_word)/2
 + + 0.01875*(2*b3-1) + 0.009375*(2*b2-1) + 0.0046875*(2*b1-1)'
 .meas tran drift_mv param='1000*((last_od - (vin_first - dac)) - (flip_od - vin_first))'
 
-* Trials: the repeat decides at 37 periods
-.meas tran threshold_v find v(threshold) at={38.4*period}
-.meas tran first_decision find v(first) at={38.4*period}
-.meas tran repeat_decision find v(again) at={38.4*period}
-.meas tran repeat_near find v(near) at={38.4*period}
-.meas tran bracket_edge find v(edge) at={38.4*period}
+* Trials: the repeat decides at 32 periods
+.meas tran threshold_v find v(threshold) at={33.4*period}
+.meas tran first_decision find v(first) at={33.4*period}
+.meas tran repeat_decision find v(again) at={33.4*period}
+.meas tran repeat_near find v(near) at={33.4*period}
+.meas tran bracket_edge find v(edge) at={33.4*period}
 .meas tran offset_bit7_mv param='1000*threshold_v'
 .meas tran repeat_differs param='abs((first_decision > 0.5) - (repeat_decision > 0.5))'
 

@@ -4,8 +4,8 @@
 // Runs in d_cosim beside the converter and sets the bench's input word,
 // vin = (word - 512) LSB/32. The first conversion, at word 512 (0 V), gives
 // the code c and so places the last decision's threshold within one LSB of
-// (127.5 - c) LSB. Four short trials then halve a bracket of +-2 LSB around
-// that point, and a fifth repeats the first trial's input. A repeat that
+// (127.5 - c) LSB. Three short trials then halve a bracket of +-1.5 LSB
+// around that point, and a fourth repeats the first trial's input. A repeat that
 // decides otherwise shows memory of the previous conversion, unless the first
 // input lies inside the final bracket (near): a threshold that close may move
 // with the charge left by any earlier trial. Each trial runs
@@ -37,8 +37,8 @@ module search (
 );
 
     localparam int ZERO   = 512;
-    localparam int HALF   = 64;
-    localparam int TRIALS = 4;
+    localparam int HALF   = 48;
+    localparam int TRIALS = 3;
 
     logic       restart_n;
     logic [2:0] trial;
@@ -102,7 +102,7 @@ module search (
                     final_word = ctrl.bits[7] ? (int'(low) + int'(word)) / 2
                                               : (int'(word) + int'(high)) / 2;
                     result   <= 10'(final_word);
-                    near     <= final_word - int'(start) <= 4 && int'(start) - final_word <= 4;
+                    near     <= final_word - int'(start) <= 6 && int'(start) - final_word <= 6;
                     word     <= start;
                     edge_hit <= edge_hit || ones + 4'(ctrl.bits[7]) == 4'd0
                                          || ones + 4'(ctrl.bits[7]) == 4'(TRIALS);

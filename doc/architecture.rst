@@ -221,12 +221,13 @@ Every converter bench includes benches/converter.inc, which starts the run
 from an operating point with only the nodes that have no DC path held (the
 boost gates of the switches that are on in reset, the array as the track
 leaves it, the OTA outputs and the CMFB control node), and runs one .tran
-line: a 0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15.
+line: a 0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15,
+and factors with KLU.
 The bias core current, VCM and VX at the first sample are held to 1 % and
 1 mV of a late sample by project rows.
 
 adc_offset converts 0 V first, which places the last decision's threshold
-within an LSB, then halves a bracket of +-2 LSB in four bit-7 trials and
+within an LSB, then halves a bracket of +-1.5 LSB in three bit-7 trials and
 repeats the first. The offset is the bit-7 threshold less the integrator's
 drift from the flip to the last decision in that first conversion.
 adc_supply converts at the centre of code 128 of an ideal converter, without

@@ -129,7 +129,7 @@ order they were met.
    of 1.13 on the old circuit) decided the same two ways.
    Fix: the new search voids a repeat that decides otherwise only when the
    first input lies outside the final bracket (+-0.59 mV of the threshold
-   found), where a memory that large would move the offset figure;
+   found, +-0.88 mV since 1.18), where a memory that large would move the offset figure;
    tests/cases/search_sim holds both cases.
 
 1.13 Converter benches did not start from the settled state
@@ -263,6 +263,21 @@ order they were met.
    about mid-supply, and ngspice stopped the comparator bench at ss_hot_low
    and ff_hot_low with the runaway of 1.6.
    Fix: none yet; both stand in signoff/pending.
+
+1.18 CI time-out
+   Cause: the whole .ci/run of the commit after run F did not finish within
+   CI's 7,200 s; run F itself had taken 6,929 s here, so a few percent of
+   machine speed decided it. 795 CPU minutes went into the sign-off, three
+   quarters in the mismatch samples of adc_supply and adc_offset, and the
+   adc_static run at 0.65 V input common mode, started after every other
+   run as a variant of adc_static, ran alone for its last nine minutes.
+   Fix: the converter benches factor with KLU (the same Newton iterations,
+   a sixth less CPU on an eight-period deck); the offset search halves a
+   bracket of +-1.5 LSB in three trials instead of +-2 LSB in four, so each
+   sample runs 33.5 periods instead of 38.5 and ends within 0.88 mV of its
+   threshold instead of 0.59 mV; and the 0.65 V common-mode row
+   reads a bench of its own (adc_static_cm), which starts with the other
+   long runs.
 
 2 Blocks
 ========

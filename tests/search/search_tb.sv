@@ -4,7 +4,7 @@
 // The comparator model converts ideally with its last threshold at
 // THRESHOLD - DRIFT and its bit-7 threshold at THRESHOLD, both in input
 // words (vin = (word - 512) LSB/32), so the search must end within half its
-// final bracket (4 words) of THRESHOLD. FLIP makes the repeat decide
+// final bracket (6 words) of THRESHOLD. FLIP makes the repeat decide
 // otherwise, as memory of an earlier conversion would.
 `timescale 1ns / 1ps
 
@@ -41,7 +41,7 @@ module search_tb;
     always_comb begin
         if (dut.trial == 3'd0)
             comp = code[4'd10 - dut.ctrl.cycle];
-        else if (dut.trial == 3'd5 && FLIP != 0)
+        else if (dut.trial == 3'd4 && FLIP != 0)
             comp = !dut.first;
         else
             comp = int'(word) > THRESHOLD;
