@@ -272,12 +272,20 @@ order they were met.
    adc_static run at 0.65 V input common mode, started after every other
    run as a variant of adc_static, ran alone for its last nine minutes.
    Fix: the converter benches factor with KLU (the same Newton iterations,
-   a sixth less CPU on an eight-period deck); the offset search halves a
+   a sixth less CPU on an eight-period deck) and integrate with the
+   trapezoidal rule (a sixth less again); the offset search halves a
    bracket of +-1.5 LSB in three trials instead of +-2 LSB in four, so each
    sample runs 33.5 periods instead of 38.5 and ends within 0.88 mV of its
    threshold instead of 0.59 mV; and the 0.65 V common-mode row
    reads a bench of its own (adc_static_cm), which starts with the other
-   long runs.
+   long runs. With KLU the operating point of offset sample 13 failed on
+   nearly singular matrices (the sparse solver had passed it), and it
+   converged once converter.inc gave the reset state of the switch drive
+   and boot nodes as a nodeset. The 30 offset samples with KLU and
+   trapezoidal integration (run off_trap, 26 Dec) agreed with those of KLU
+   and Gear within 0.23 mV, at 410 s against 496 s of CPU a run, and
+   ngspice stopped two of them at a trial boundary (1.6), against one of
+   the first 25 with Gear.
 
 2 Blocks
 ========
