@@ -285,7 +285,7 @@ order they were met.
    trapezoidal integration (run off_trap, 26 Dec) agreed with those of KLU
    and Gear within 0.23 mV, at 410 s against 496 s of CPU a run, and
    ngspice stopped two of them at a trial boundary (1.6), against one of
-   the first 25 with Gear.
+   the 30 with Gear.
 
 2 Blocks
 ========
