@@ -498,3 +498,48 @@ order they were met.
    Fix: each boost capacitor is held at 0.8 VDD through a high resistance,
    10 Mohm in the autozero cases of ota_loop (acting below 200 kHz) and
    1 Gohm in ota_gain, and opened where the switch recharges it itself.
+
+3 Layout
+========
+
+3.1 Isolated-NMOS rules on the discharge cascode
+   Cause: M8's isolated p-well was first drawn with Magic's deep n-well
+   proportions, 1.0 um of nBuLay around the active area and a 0.79 um ring,
+   and failed nmosi.b, nmosi.c and nmosi.d.
+   Fix: 1.24 um of nBuLay around the active area, 0.39 um to the NWell and a
+   ring overlapping nBuLay by 0.65 um; the box is 4.71 um by 4.28 um, which
+   the schematic's 4 um isolbox does not yet follow.
+
+3.2 Boosted gate coupled to MID
+   Cause: MID's Metal4 stub ran 0.4 um beside G's and gave G 4.41 fF, 1.1 fF
+   of it to MID.
+   Fix: MID leaves over the top of the ring, 2 um from G; G has 3.76 fF.
+
+3.3 Switch cells refused by LVS
+   Cause: the 2 fF cparasitic wire load on swboot's G is an ideal element,
+   and signoff's schematic reader refuses the kit's isolbox (DI8 of swboot,
+   swref and swgate), which Magic draws but extracts no device for.
+   Fix: the wire load left the table. The three bootstrapped cells match
+   only against copies of their netlists without DI8; the isolbox stays in
+   the product's schematics (signoff/pending, drawn_core).
+
+3.4 Plates coupled across the rows of the array
+   Cause: with a 1 um row gap the facing 15 um plate edges coupled about
+   0.8 fF between bottom plates of neighbouring rows (BP to R1, R1 to R2)
+   and 0.75 fF between top plates (XN to ZP, VX to XP).
+   Fix: a VSS fence of Metal5 and TopMetal1 in every row gap, widened to
+   3.4 um; its TopMetal1 runs 1 um past the last TopVia1 (TV1.d, TM1.a).
+
+3.5 Sharing nodes of unequal capacitance
+   Cause: C1 sits a row above C2, so R1's trunk was longer, and R2 had a
+   shield on one side only: 8.8 fF against 6.0 fF, a 0.46% error in every
+   share.
+   Fix: shields on both sides of every chain trunk, and the R2 and R4
+   trunks extended as dead ends; R1 and R2 now carry 13.25 fF each, within
+   0.01 fF on the extraction.
+
+3.6 The OTA benches lost the array's wire loads
+   Cause: the wire loads moved from capnet to sar_net for LVS, while
+   ota_gain and ota_loop instantiate capnet directly (ota_loop at ss_cold:
+   P1 margin 75.27 to 74.77 degrees).
+   Fix: both benches carry the twelve loads themselves.
