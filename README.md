@@ -135,19 +135,22 @@ extracted from its drawn layout.
 
 `make robustness` converts 32 static inputs, -0.58 + 1.16 frac(0.5 +
 0.618034 n) V for n = 1 to 32, in four sets of eight (sets 1 and 3 in rising
-order, 2 and 4 in falling order) at tt, ss_cold and ff_hot. The run of
-25 Dec 2026 was made before the sharing drive change (doc/failures.rst 1.16),
-and its codes carry the packet sum of that circuit. The table gives its
-result.
+order, 2 and 4 in falling order) at tt, ss_cold and ff_hot. The table gives
+the run of 26 Dec 2026 on commit 8517408 (KLU, trapezoidal integration, the
+reset-state nodeset), with the OTA extracted and every other cell simulated
+from its schematic.
 
 | Figure | Value |
 |--------|-------|
 | Runs stopped by ngspice | 0 of 12 |
 | Conversions | 96 |
-| Worst code error | 1.19 LSB (tt and ff_hot, set 3) |
-| Worst error at ss_cold | 1.02 LSB (set 1) |
-| Start errors at the first sample | at most 0.0004 % (bias), 0.13 mV (VCM), 0.19 mV (VX) |
-| CPU time | 411 minutes, 45 minutes for the longest run |
+| Worst code error | 0.77 LSB (ff_hot, set 1) |
+| Worst error at ss_cold | 0.76 LSB (set 3) |
+| Worst error at tt | 0.66 LSB (set 3) |
+| CPU time | about 17 minutes a run, six runs at a time |
+
+The run of 25 Dec, before the sharing drive change (doc/failures.rst 1.16),
+had also stopped none of its 12 runs and reached 1.19 LSB.
 
 ### 5.2 Crossings
 
@@ -194,12 +197,21 @@ not run for this circuit; both stand in signoff/pending.
 
 ## 6 Layout
 
-Only the OTA is drawn so far (layout/README.md), by layout/sar_core.tcl in
-Magic. It is 8,021 um2, passes the kit's DRC and LVS in signoff/ota.toml, and
-its C-only extraction replaces its schematic in every converter bench.
-scripts/layout_rules.py measures LU.b and the wide-metal spacing on it: no
-violation, with the farthest N+ point 14.05 um from a substrate tie. The
-capacitor array and the switches are not drawn yet.
+The cells are drawn in Magic by layout/sar_core.tcl and the files it sources
+(layout/README.md). The OTA is 8,021 um2, passes the kit's DRC and LVS in
+signoff/ota.toml, and its C-only extraction replaces its schematic in every
+converter bench. scripts/layout_rules.py measures LU.b and the wide-metal
+spacing on it: no violation, with the farthest N+ point 14.05 um from a
+substrate tie.
+
+The capacitor array (13,220 um2, ten units in a common-centroid arrangement
+inside a ring of 18 dummies) and the six switch cells are drawn as cells of
+their own. Each passed DRC and LVS in a run of signoff with a configuration
+outside the project (26 Dec 2026), the three bootstrapped switch cells only
+against copies of their netlists without the kit's isolbox, which signoff's
+schematic reader refuses. No configuration in signoff/ checks them yet, and
+the core that places and wires them is not drawn yet (signoff/pending,
+drawn_core).
 
 ![OTA layout](doc/ota_layout.png)
 
