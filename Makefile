@@ -46,21 +46,33 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SWITCHES   := swboot swref swgate swnmos swshare swtee
 SWITCH_GDS := $(SWITCHES:%=build/layout/%.gds)
 
-layout: build/layout/ota.gds $(SWITCH_GDS) build/layout/capnet.gds
+layout: build/layout/ota.gds $(SWITCH_GDS) build/layout/capnet.gds build/layout/sar_core.gds
 
-build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl layout/switches.tcl layout/capnet.tcl
+build/layout/ota.gds: layout/sar_core.tcl layout/common.tcl layout/ota.tcl layout/switches.tcl layout/capnet.tcl layout/core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sar_core.tcl > build/layout/magic.log 2>&1
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for ota"; exit 1; }
 
-# The same Magic run writes the switch cells and the array
-$(SWITCH_GDS) build/layout/capnet.gds: build/layout/ota.gds
+# The same Magic run writes the switch cells, the array and the core
+$(SWITCH_GDS) build/layout/capnet.gds build/layout/sar_core.gds: build/layout/ota.gds
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "no layout for $(basename $(@F))"; exit 1; }
 
-# LU.b and wide-metal spacing of the OTA
+# The core's schematic for LVS: the hand-written levels and the leaf cells in
+# one file, without the wire loads of the array, which LVS refuses as ideal
+# elements
+CORE_LEAVES := ota capnet $(SWITCHES)
+netlist: build/netlist/sar_core.spice
+build/netlist/sar_core.spice: spice/sar_core.spice spice/sar_net.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	@mkdir -p $(@D)
+	grep -v '^\.include' spice/sar_core.spice > $@
+	grep -iv 'cparasitic' spice/sar_net.spice >> $@
+	cat $(CORE_LEAVES:%=build/netlist/%.spice) >> $@
+
+# LU.b and wide-metal spacing of the OTA and the core
 .PHONY: layout-rules
-layout-rules: build/layout/ota.gds scripts/layout_rules.py
+layout-rules: build/layout/ota.gds build/layout/sar_core.gds scripts/layout_rules.py
 	$(PYTHON_EXE) scripts/layout_rules.py build/layout/ota.gds ota
+	$(PYTHON_EXE) scripts/layout_rules.py build/layout/sar_core.gds sar_core
 
 # The committed picture of the OTA, outside CI
 picture: build/layout/ota.gds layout/picture.py

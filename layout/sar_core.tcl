@@ -11,6 +11,7 @@ source layout/common.tcl
 source layout/ota.tcl
 source layout/switches.tcl
 source layout/capnet.tcl
+source layout/core.tcl
 
 # ---------------------------------------------------------------------------
 # Output
@@ -25,4 +26,7 @@ draw_capnet
 select top cell
 puts "capnet: [box values]"
 gds write [file join $output capnet.gds]
+
+draw_core
+gds write [file join $output sar_core.gds]
 quit -noprompt

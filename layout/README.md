@@ -6,9 +6,9 @@ and the row machinery shared by every cell) and one file per cell, such as
 `ota.tcl`. It writes `build/layout/ota.gds`, which
 signoff/ota.toml checks (DRC, LVS, extraction) and which
 signoff/orochargesar.toml simulates as the extracted OTA, the six switch
-cells (section 4) and `build/layout/capnet.gds` (section 5). The cells are
-not yet placed and wired into one core cell. No GDS or extraction output is
-committed.
+cells (section 4), `build/layout/capnet.gds` (section 5) and the core cell
+`build/layout/sar_core.gds` (section 6), which places and wires the others.
+No GDS or extraction output is committed.
 
 ## 1 OTA cell
 
@@ -94,7 +94,8 @@ capacitor array and the switches.
 `scripts/layout_rules.py` measures two rules of the IHP SG13G2 layout rules
 on a GDS file with the klayout Python module, independently of the kit's
 deck that signoff runs. `make layout-rules` runs it on cell `ota` of
-build/layout/ota.gds. The layers are read by their GDS numbers, listed
+build/layout/ota.gds and on cell `sar_core` of build/layout/sar_core.gds.
+The layers are read by their GDS numbers, listed
 below.
 
 | Layer | GDS | Layer | GDS |
@@ -314,3 +315,130 @@ the core the substrate is VSS. `scripts/layout_rules.py` exits non-zero on
 this cell because it has no Activ; with `--check metal` it finds 21 wide
 lines and no spacing violation, the least margin being 0.70 um on Metal5
 against a rule of 0.60 um.
+
+## 6 Core cell
+
+The core is cell `sar_core`, drawn by `core.tcl` from instances of the
+cells above. It is 402.6 um wide and 327.6 um high (131,900 um2). The
+capacitor array sits at the top with its ports facing down, the 20 switch
+cells stand in one row under it with their tops aligned, and the OTA sits
+under the row. The positive half lies left of the array's axis and the
+negative half right of it, every right-hand switch being the mirror image of
+its left twin. The OTA is placed mirrored, so that GN (from ZP) lies left of
+GP (from ZN) and OP left of ON, with GN and GP 0.9 um either side of the
+axis.
+
+### 6.1 Placement
+
+The switch row is listed below from the axis outward, with the left edge of
+each left-hand cell. The slot beside xpre1 is empty on the right, and the
+one beside xpre3 is empty on the left, because swtee and swref differ in
+width and both chains keep their sharing and reference switches at mirrored
+places.
+
+| Left | Right | Cell | Left edge (um) |
+|------|-------|------|----------------|
+| xrest2 | xrest4 | swnmos | -7.59 |
+| xpre1 | | swtee | -14.39 |
+| xshr12 | xshr34 | swshare | -23.99 |
+| xst2 | xst4 | swnmos | -31.08 |
+| xcr4 | xcr2 | swnmos | -37.67 |
+| xrstp | xrstn | swnmos | -44.26 |
+| xref2 | xref4 | swref | -68.06 |
+| | xpre3 | swref | (69.56 on the right) |
+| xazp | xazn | swgate | -117.66 |
+| xflp | xfln | swboot | -141.46 |
+| xinp | xinn | swboot | -165.26 |
+
+The X switches (xst2, xcr4, xrstp and their twins) sit right under the
+array's XP and XN ports, so X leaves the array on the shortest wire. The
+chain switches take the middle, under the chain ports, and the bootstrapped
+switches of the input, flip and autozero the outer ends, where INP and INN
+come down from the top edge.
+
+### 6.2 Wiring
+
+Two channels carry the wiring, one between the array and the switch row
+and one between the row and the OTA. In each, nets run on Metal4 tracks and
+reach their ports on Metal3 stubs. A net whose top stub faces another net's
+bottom stub takes the higher track. Tracks of different kinds of net never
+lie on neighbouring rows where they overlap, so a chain node, a plate node
+(Y2, Y4), VREF, VX, the summing nodes (XP, XN, ZP, ZN) and the driven nodes
+(BP, BN, OP, ON, INP, INN) are at least 1.5 um apart. Each chain node is a
+kind of its own, because two chain tracks side by side put 4.8 fF between R3
+and R4.
+
+Three corridors in the switch row take nets from the upper channel to the
+lower: VSS and VX straight down the axis from the array's ports, ZP and OP
+between xpre3's slot and xazp, and ZN and ON in the mirror place. OP and ON
+run on straight down to the bottom edge beside the OTA.
+
+The lower channel is filled from the top in bands: the 20 switch gates,
+VSS, VX, VDD, then ZP, ZN, OP, ON and VC, and the OTA's clocks and bias
+nearest the OTA. The clocks thus leave the OTA below every other track and
+run to the left edge of the OTA without crossing the summing nodes. Each
+sensitive net still crosses the gate tracks once on its way down, and it
+crosses the same ones on both halves.
+
+The R1 track runs on 60 um beyond its last stub, which makes up for the
+longer wiring of R2 to the reference switch. The extracted chain nodes then
+agree within 0.05 fF in the positive chain and 0.9 fF in the negative one.
+A change in the middle of the switch row must keep that balance.
+
+### 6.3 Supplies and substrate
+
+VDD and VSS are 2 um Metal4 rails across the lower channel, and each leaves
+on a 2 um Metal3 strap to the bottom edge. A substrate tie ring on VSS
+(p+ with Metal1 and Metal2, 1 um wide) encloses the cell, and the VSS rail
+reaches it at both ends and at its port. The ring gives the
+array's substrate a tie, so Magic no longer puts its substrate capacitance
+on a floating node. VREF comes down the axis on a 3 um TopMetal2 strap over
+the array and lands on a 2 um Metal4 track, which feeds xref2 and xpre3.
+
+### 6.4 Ports
+
+Every port is a label on the last 0.3 um of its wire at the cell edge,
+listed below with its centre. The switch gates and clocks enter at the
+bottom edge, where the drivers will sit, and the inputs and the reference
+at the top edge. Ports are Metal3, VDD and VSS 2 um wide and VREF on
+TopMetal2 3 um wide.
+
+| Edge | Port | x (um) | Edge | Port | x (um) |
+|------|------|--------|------|------|--------|
+| top | INP | -150.81 | bottom | VX | 168.26 |
+| top | VREF | 0.00 | bottom | IN to CRB | 173.26 to 190.36, 0.9 um pitch |
+| top | INN | 150.81 | bottom | VDD | 193.26 |
+| bottom | OP | -94.36 | bottom | VSS | 197.26 |
+| bottom | P2B, P2, P1B, IB, P1, VCM | -61.15 to -56.65, 0.9 um pitch | bottom | ON | 94.36 |
+
+The gate ports follow the order IN INB FL FLB XR XRB AZ AZB PR PRB SH SHB RF
+RFB RS RSB ST STB CR CRB.
+
+### 6.5 Checks
+
+The schematic for LVS is `build/netlist/sar_core.spice`, which `make
+netlist` writes from spice/sar_core.spice, spice/sar_net.spice without its
+cparasitic wire loads, and the netlists of the leaf cells. The kit's DRC
+deck finds no violation. LVS does not run against this schematic, because
+signoff's schematic reader does not accept the isolbox DI8 of the nine
+bootstrapped switches. Against a copy without DI8 the core matches, with
+281 devices and 34 ports.
+
+`scripts/layout_rules.py` gives the figures below on the core. The worst
+N+ distance and the worst space are those of the OTA and of the array.
+
+| Figure | sar_core |
+|--------|----------|
+| lub_nplus_areas | 119 |
+| lub_ties | 43 |
+| lub_violations | 0 |
+| lub_worst_um | 14.050 |
+| metal_wide_lines | 57 |
+| metal_space_violations | 0 |
+| metal_space_worst_um | 0.700 |
+| metal_space_worst_limit_um | 0.600 |
+| metal_space_worst_layer | Metal5 |
+
+The extracted netlist is flat and names a net inside sar_net by its path
+with an underscore (xnet_bp for the schematic's xnet.bp), so a bench that
+reaches such a node of the schematic does not find it in the extracted core.
