@@ -21,6 +21,7 @@ array set core {
     ring_margin   4000
     ota_gap       4000
     exit_pitch     900
+    gate_pitch    1800
     bias_gap      5000
     row_end       3000
 }
@@ -415,7 +416,7 @@ proc draw_core {} {
     incr x $core(bias_gap)
     foreach net $core_gates {
         lappend exits $net $x 150
-        incr x $core(exit_pitch)
+        incr x $core(gate_pitch)
     }
     incr x $core(rail)
     lappend exits VDD $x [expr {$core(rail) / 2}]
@@ -435,8 +436,9 @@ proc draw_core {} {
     lassign [channel_pins $slots $corridors $exits $ota_centre $ota_y 0 0 0] top2 bottom2 top1 bottom1 extra1
     set extra2 [list [list VSS -$ring_x 500] [list VSS $ring_x 500]]
     set bands2 [list $core_gates {VSS} {VX} {VDD} {ZP ZN OP ON VC} {P1 P1B P2 P2B IB VCM}]
-    set groups2 [list gate $core_gates rail {VSS VDD} bias {VX IB VCM} gate_in {ZP ZN} \
-        out {OP ON} vc {VC} clock {P1 P1B P2 P2B}]
+    set groups2 [list rail {VSS VDD} bias {VX IB VCM} gate_in {ZP ZN} out {OP ON} vc {VC} \
+        clock {P1 P1B P2 P2B}]
+    foreach net $core_gates { lappend groups2 $net $net }
     set height2 [plan_channel ota_channel $top2 $bottom2 $extra2 \
         [list VDD $core(rail) VSS $core(rail)] $bands2 $groups2]
     set groups1 [list r1 R1 r2 R2 r3 R3 r4 R4 plate {Y2 Y4} reference {VREF} bias {VX} \

@@ -319,7 +319,7 @@ against a rule of 0.60 um.
 ## 6 Core cell
 
 The core is cell `sar_core`, drawn by `core.tcl` from instances of the
-cells above. It is 402.6 um wide and 327.6 um high (131,900 um2). The
+cells above. It is 438.6 um wide and 344.7 um high (151,200 um2). The
 capacitor array sits at the top with its ports facing down, the 20 switch
 cells stand in one row under it with their tops aligned, and the OTA sits
 under the row. The positive half lies left of the array's axis and the
@@ -375,7 +375,11 @@ run on straight down to the bottom edge beside the OTA.
 
 The lower channel is filled from the top in bands: the 20 switch gates,
 VSS, VX, VDD, then ZP, ZN, OP, ON and VC, and the OTA's clocks and bias
-nearest the OTA. The clocks thus leave the OTA below every other track and
+nearest the OTA. Every switch gate is a kind of its own, so gate tracks lie
+1.5 um apart and their exits 1.8 um apart. Each gate line still carries 45
+to 58 fF of wiring, about 20 to 27 fF of it to its complement, because
+both twins of a switch and the exit lie up to 380 um apart. At 0.6 um
+spacing the same lines carried 64 to 88 fF. The clocks thus leave the OTA below every other track and
 run to the left edge of the OTA without crossing the summing nodes. Each
 sensitive net still crosses the gate tracks once on its way down, and it
 crosses the same ones on both halves.
@@ -406,9 +410,9 @@ TopMetal2 3 um wide.
 | Edge | Port | x (um) | Edge | Port | x (um) |
 |------|------|--------|------|------|--------|
 | top | INP | -150.81 | bottom | VX | 168.26 |
-| top | VREF | 0.00 | bottom | IN to CRB | 173.26 to 190.36, 0.9 um pitch |
-| top | INN | 150.81 | bottom | VDD | 193.26 |
-| bottom | OP | -94.36 | bottom | VSS | 197.26 |
+| top | VREF | 0.00 | bottom | IN to CRB | 173.26 to 207.46, 1.8 um pitch |
+| top | INN | 150.81 | bottom | VDD | 211.26 |
+| bottom | OP | -94.36 | bottom | VSS | 215.26 |
 | bottom | P2B, P2, P1B, IB, P1, VCM | -61.15 to -56.65, 0.9 um pitch | bottom | ON | 94.36 |
 
 The gate ports follow the order IN INB FL FLB XR XRB AZ AZB PR PRB SH SHB RF
