@@ -74,9 +74,10 @@ layout-rules: build/layout/ota.gds build/layout/sar_core.gds scripts/layout_rule
 	$(PYTHON_EXE) scripts/layout_rules.py build/layout/ota.gds ota
 	$(PYTHON_EXE) scripts/layout_rules.py build/layout/sar_core.gds sar_core
 
-# The committed picture of the OTA, outside CI
-picture: build/layout/ota.gds layout/picture.py
+# The committed pictures of the OTA and the core, outside CI
+picture: build/layout/ota.gds build/layout/sar_core.gds layout/picture.py
 	klayout -zz -rd gds=build/layout/ota.gds -rd png=doc/ota_layout.png -r layout/picture.py
+	klayout -zz -rd gds=build/layout/sar_core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/picture.py
 
 # ---------------------------------------------------------------------------
 # Logic
