@@ -543,3 +543,26 @@ order they were met.
    ota_gain and ota_loop instantiate capnet directly (ota_loop at ss_cold:
    P1 margin 75.27 to 74.77 degrees).
    Fix: both benches carry the twelve loads themselves.
+
+3.7 Corridor lines drawn inside a reference switch
+   Cause: the array's VSS and VX port positions were taken in the array's
+   own coordinates, so two core lines crossed xref4; LVS merged its TOP
+   with VSS and its ONBN with VX, and DRC flagged M3.b.
+   Fix: the array's axis position is subtracted.
+
+3.8 Chain, reference and gate lines coupled in the core
+   Cause: neighbouring tracks gave R3 to R4 4.8 fF, R2 to VREF 4.7 fF,
+   R4 to Y2 2.9 fF and VX to IN 8.4 fF, and the gate lines at 0.6 um
+   spacing carried 64 to 88 fF each.
+   Fix: each chain node, the plate nodes, VREF and VX have a track kind of
+   their own, VX leaves 5 um from the gate exits, and the gate lines run
+   1.5 um apart (45 to 58 fF).
+
+3.9 The extracted core converts 4.74 LSB off
+   Cause: not found. adc_static at tt on the core's C-only extraction, made
+   against its netlist without the isolbox, gave codes 8, 40, 74, 106, 144,
+   176, 210 and 242 (4.74 LSB at the fourth input, 0.31 LSB on the
+   schematic); halving the gate-line coupling left it unchanged. The wiring
+   on X, Z, B and the outputs is 48 to 75 fF a net, against schematic
+   estimates of 4 to 15 fF, and is symmetric within about 1 fF.
+   Fix: none yet (signoff/pending, drawn_core).
