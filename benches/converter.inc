@@ -93,10 +93,10 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * Run
 * ---------------------------------------------------------------------------
 * KLU takes the same Newton iterations as the default sparse solver and
-* factors this matrix in about a sixth less CPU time overall. Trapezoidal
-* integration takes a sixth less again: the 30 offset samples agreed with
-* Gear's within 0.25 mV and stopped as often (doc/failures.rst 1.18).
-.option klu method=trap
+* factors this matrix in about a sixth less CPU time overall. The Gear
+* integration of the configuration stays: trapezoidal integration saved
+* another sixth but let ngspice stop many more runs (doc/failures.rst 1.18).
+.option klu
 
 * Every converter bench runs with this one largest step. A Newton attempt
 * that spans a whole clock edge can run away in the kit's PSP103, which has

@@ -272,8 +272,7 @@ order they were met.
    adc_static run at 0.65 V input common mode, started after every other
    run as a variant of adc_static, ran alone for its last nine minutes.
    Fix: the converter benches factor with KLU (the same Newton iterations,
-   a sixth less CPU on an eight-period deck) and integrate with the
-   trapezoidal rule (a sixth less again); the offset search halves a
+   a sixth less CPU on an eight-period deck); the offset search halves a
    bracket of +-1.5 LSB in three trials instead of +-2 LSB in four, so each
    sample runs 33.5 periods instead of 38.5 and ends within 0.88 mV of its
    threshold instead of 0.59 mV; and the 0.65 V common-mode row
@@ -281,11 +280,17 @@ order they were met.
    long runs. With KLU the operating point of offset sample 13 failed on
    nearly singular matrices (the sparse solver had passed it), and it
    converged once converter.inc gave the reset state of the switch drive
-   and boot nodes as a nodeset. The 30 offset samples with KLU and
-   trapezoidal integration (run off_trap, 26 Dec) agreed with those of KLU
-   and Gear within 0.23 mV, at 410 s against 496 s of CPU a run, and
-   ngspice stopped two of them at a trial boundary (1.6), against one of
-   the 30 with Gear.
+   and boot nodes as a nodeset.
+   Trapezoidal integration was tried and dropped. The 30 offset samples
+   with KLU and trapezoidal integration (run off_trap, 26 Dec) agreed with
+   those of KLU and Gear within 0.23 mV at 410 s against 496 s of CPU a
+   run, and ngspice stopped two of them at a trial boundary (1.6) against
+   one of the 30 with Gear. make robustness with it stopped none of its
+   12 runs. The whole .ci/run with it and the nodeset (run G, 26 Dec,
+   cut off after 47 minutes) then stopped adc_supply at ss_cold (1.012 us),
+   adc_power (3.334 us) and 4 of the first 18 offset samples (6.18 and
+   9.51 us), each reported at the input switch's isolated-well diode, the
+   first diode of the netlist, with every node at NaN.
 
 2 Blocks
 ========
