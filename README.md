@@ -21,8 +21,8 @@ unit capacitors.
 ## 1 Results
 
 The table below gives every row of the specification and every row of the
-project's own, as measured by run F: `.ci/run` on a clean clone of commit
-061215f with an empty HOME, 25 Dec 2026. The OTA is extracted from its drawn
+project's own, as measured by run H: `.ci/run` on a clean clone of commit
+1909bca with an empty HOME, 26 Dec 2026. The OTA is extracted from its drawn
 layout (C only); every other cell is simulated from its schematic with
 junction areas and estimated wire loads. The worst corner or sample is named,
 and "pending" rows stand in signoff/pending with their reason.
