@@ -39,21 +39,6 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * at zero, so an .ic on the outer node is pulled down at once.
 .nodeset v(xadc.xbias.vn)=0.33 v(q)=0 v(qb)={vdd}
 
-* Reset state of the switch drive: the rest switches closed, every other
-* switch open, and each boot capacitor charged with its gate low. Without it
-* KLU refused the nearly singular matrices that the operating point of one
-* mismatch sample met on the way there.
-.nodeset v(xadc.in)=0 v(xadc.fl)=0 v(xadc.xr)=0 v(xadc.az)=0 v(xadc.pr)=0
-+ v(xadc.sh)=0 v(xadc.rf)=0 v(xadc.rsb)=0 v(xadc.st)=0 v(xadc.cr)=0
-+ v(xadc.inb)={vdd} v(xadc.flb)={vdd} v(xadc.xrb)={vdd} v(xadc.azb)={vdd} v(xadc.prb)={vdd}
-+ v(xadc.shb)={vdd} v(xadc.rfb)={vdd} v(xadc.rs)={vdd} v(xadc.stb)={vdd} v(xadc.crb)={vdd}
-.nodeset v(xadc.xcore.xnet.xinp.g)=0 v(xadc.xcore.xnet.xinn.g)=0 v(xadc.xcore.xnet.xflp.g)=0
-+ v(xadc.xcore.xnet.xfln.g)=0 v(xadc.xcore.xnet.xazp.g)=0 v(xadc.xcore.xnet.xazn.g)=0
-+ v(xadc.xcore.xnet.xref2.g)=0 v(xadc.xcore.xnet.xpre3.g)=0 v(xadc.xcore.xnet.xref4.g)=0
-+ v(xadc.xcore.xnet.xinp.top)={vdd} v(xadc.xcore.xnet.xinn.top)={vdd} v(xadc.xcore.xnet.xflp.top)={vdd}
-+ v(xadc.xcore.xnet.xfln.top)={vdd} v(xadc.xcore.xnet.xazp.top)={vdd} v(xadc.xcore.xnet.xazn.top)={vdd}
-+ v(xadc.xcore.xnet.xref2.top)={vdd} v(xadc.xcore.xnet.xpre3.top)={vdd} v(xadc.xcore.xnet.xref4.top)={vdd}
-
 * The array as the track phase leaves it: X and every resting X plate on VX,
 * Cint's other plates at the input common mode, Coff's at the OTA gates, and
 * the chains precharged. The drivers hold the track, reset and precharge
@@ -92,12 +77,6 @@ xadc   vdd vss vref inp inn clk track sample keep conv hold pre share deliver q 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* KLU takes the same Newton iterations as the default sparse solver and
-* factors this matrix in about a sixth less CPU time overall. The Gear
-* integration of the configuration stays: trapezoidal integration saved
-* another sixth but let ngspice stop many more runs (doc/failures.rst 1.18).
-.option klu
-
 * Every converter bench runs with this one largest step. A Newton attempt
 * that spans a whole clock edge can run away in the kit's PSP103, which has
 * no voltage limiting, to NaN, and ngspice-45 then retries from that NaN until

@@ -221,9 +221,7 @@ Every converter bench includes benches/converter.inc, which starts the run
 from an operating point with only the nodes that have no DC path held (the
 boost gates of the switches that are on in reset, the array as the track
 leaves it, the OTA outputs and the CMFB control node), and runs one .tran
-line: a 0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15,
-Gear integration and the KLU solver. Its operating point starts from
-the reset state of the switch drive.
+line: a 0.25 ns first step and a 0.5 ns largest step, with chgtol = 1e-15.
 The bias core current, VCM and VX at the first sample are held to 1 % and
 1 mV of a late sample by project rows.
 

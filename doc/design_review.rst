@@ -282,8 +282,7 @@ those findings with the fix taken and the test or run that covers each.
      - serious
      - adc_offset's search bracketed from the sample's own conversion (33.5
        periods, was 59.5), adc_supply without a search (85.6 periods, was
-       143.5), KLU in every converter bench; sample counts and corners
-       unchanged.
+       143.5); sample counts and corners unchanged.
      - the README's CPU table from the last whole run
    * - C1
      - The plan still said the X plates rest on VSS.

@@ -270,27 +270,29 @@ order they were met.
    machine speed decided it. 795 CPU minutes went into the sign-off, three
    quarters in the mismatch samples of adc_supply and adc_offset, and the
    adc_static run at 0.65 V input common mode, started after every other
-   run as a variant of adc_static, ran alone for its last nine minutes.
-   Fix: the converter benches factor with KLU (the same Newton iterations,
-   a sixth less CPU on an eight-period deck); the offset search halves a
-   bracket of +-1.5 LSB in three trials instead of +-2 LSB in four, so each
-   sample runs 33.5 periods instead of 38.5 and ends within 0.88 mV of its
-   threshold instead of 0.59 mV; and the 0.65 V common-mode row
-   reads a bench of its own (adc_static_cm), which starts with the other
-   long runs. With KLU the operating point of offset sample 13 failed on
-   nearly singular matrices (the sparse solver had passed it), and it
-   converged once converter.inc gave the reset state of the switch drive
-   and boot nodes as a nodeset.
-   Trapezoidal integration was tried and dropped. The 30 offset samples
-   with KLU and trapezoidal integration (run off_trap, 26 Dec) agreed with
-   those of KLU and Gear within 0.23 mV at 410 s against 496 s of CPU a
-   run, and ngspice stopped two of them at a trial boundary (1.6) against
-   one of the 30 with Gear. make robustness with it stopped none of its
-   12 runs. The whole .ci/run with it and the nodeset (run G, 26 Dec,
-   cut off after 47 minutes) then stopped adc_supply at ss_cold (1.012 us),
-   adc_power (3.334 us) and 4 of the first 18 offset samples (6.18 and
-   9.51 us), each reported at the input switch's isolated-well diode, the
-   first diode of the netlist, with every node at NaN.
+   run, ran alone for its last nine minutes.
+   Fix, in part: the offset search halves a bracket of +-1.5 LSB in three
+   bit-7 trials instead of +-2 LSB in four, so each sample runs 33.5
+   periods instead of 38.5 and ends within 0.88 mV of its threshold instead
+   of 0.59 mV; the 0.65 V common-mode row reads a bench of its own
+   (adc_static_cm), which signoff still starts after the rows of the
+   specification. The solver settings below were tried and dropped, so
+   the converter benches run as in run F; the whole run was not repeated
+   with them.
+   - KLU: the same Newton iterations as the sparse solver at a sixth less
+     CPU. Its operating point failed for offset sample 13 on nearly
+     singular matrices (a nodeset of the reset state of the switch drive
+     cured that), and at ff_hot it settled on the zero-current state of
+     the self-biased reference, which the sparse solver does not: the
+     whole run with KLU and Gear (run H, 26 Dec) read start_bias_pct = 100
+     at ff_hot and 8 SOA violations in
+     adc_soa's start-up there. Nodesets of the bias nodes did not move it;
+     gminsteps = 20 did at ff_hot but failed the operating point at tt.
+   - Trapezoidal integration, a further sixth: the 30 offset samples agreed
+     with Gear's within 0.23 mV, and make robustness stopped none of its 12
+     runs, but the whole run with it (run G, cut off after 47 minutes)
+     stopped adc_supply at ss_cold, adc_power and 4 of the first 18 offset
+     samples, each with every node at NaN.
 
 2 Blocks
 ========

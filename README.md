@@ -21,8 +21,10 @@ unit capacitors.
 ## 1 Results
 
 The table below gives every row of the specification and every row of the
-project's own, as measured by run H: `.ci/run` on a clean clone of commit
-1909bca with an empty HOME, 26 Dec 2026. The OTA is extracted from its drawn
+project's own, as measured by run F: `.ci/run` on a clean clone of commit
+061215f with an empty HOME, 25 Dec 2026. Since then the array's dummies,
+the offset search and the drawn cells have changed (section 4), and no whole
+run of the present commit has been made. The OTA is extracted from its drawn
 layout (C only); every other cell is simulated from its schematic with
 junction areas and estimated wire loads. The worst corner or sample is named,
 and "pending" rows stand in signoff/pending with their reason.
@@ -116,6 +118,13 @@ time of each bench in run F, eight runs at a time on the eight cores.
 | adc_soa | 3 | 20 min | 6.8 min |
 | ota_gain, ota_loop, bias_start, comparator, int_step | 16 | under 1 min each | - |
 | all | 68 | about 800 min | - |
+
+Two faster settings were tried on 26 Dec and dropped (doc/failures.rst
+1.18): trapezoidal integration (run G, stopped after 47 minutes with six
+runs stopped by ngspice) and the KLU solver (run H, whose operating point
+at ff_hot started the reference from zero current). Run H's spec check ran
+653 CPU minutes in its first 89 minutes. The converter benches now run as in
+run F, with the offset search of 33.5 periods a sample instead of 38.5.
 
 The whole `.ci/run` of run F took 115.5 minutes of wall time (6,929 s, of
 which 6,892 s are the spec check of signoff/orochargesar.toml), against the
