@@ -146,10 +146,9 @@ extracted from its drawn layout.
 0.618034 n) V for n = 1 to 32, in four sets of eight (sets 1 and 3 in rising
 order, 2 and 4 in falling order) at tt, ss_cold and ff_hot. The table gives
 the run of 26 Dec 2026 on commit 8517408, with the OTA extracted and every
-other cell simulated from its schematic. That commit integrated with the
-trapezoidal rule, which was dropped afterwards for its stops in the whole
-sign-off run (doc/failures.rst 1.18); the run was not repeated with Gear
-integration.
+other cell simulated from its schematic. That commit used the KLU solver
+and trapezoidal integration, both dropped afterwards (doc/failures.rst
+1.18); the run was not repeated with the present settings.
 
 | Figure | Value |
 |--------|-------|
