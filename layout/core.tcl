@@ -318,32 +318,26 @@ proc draw_channel {name y_top top bottom} {
 proc draw_ring {x1 y1 x2 y2} {
     global core
     set width $core(ring_width)
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $width}] $y2 \
-                            [expr {$x2 - $width}] $y1 $x2 $y2] {
+    set bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]]
+    set top    [list $x1 [expr {$y2 - $width}] $x2 $y2]
+    set left   [list $x1 $y1 [expr {$x1 + $width}] $y2]
+    set right  [list [expr {$x2 - $width}] $y1 $x2 $y2]
+    foreach side [list $bottom $top $left $right] {
+        lassign $side a b c d
         draw psd $a $b $c $d
         draw m1 $a $b $c $d
         draw m2 $a $b $c $d
-    }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2 \
-                            $x1 $y1 [expr {$x1 + $width}] $y2 \
-                            [expr {$x2 - $width}] $y1 $x2 $y2] {
         draw psc [expr {$a + 200}] [expr {$b + 200}] [expr {$c - 200}] [expr {$d - 200}]
     }
-    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $width}] \
-                            $x1 [expr {$y2 - $width}] $x2 $y2] {
+    foreach side [list $bottom $top] {
+        lassign $side a b c d
         draw via1 [expr {$a + 1200}] [expr {$b + 250}] [expr {$c - 1200}] [expr {$d - 250}]
     }
 }
 
 # Metal4 down to the ring's Metal2 at x y
 proc drop_to_ring {x y size} {
-    set half [expr {$size / 2}]
-    draw via3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    draw m3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    draw via2 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    foreach layer {via3 m3 via2} { draw_via $layer $x $y $size }
 }
 
 
