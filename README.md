@@ -219,9 +219,16 @@ inside a ring of 18 dummies) and the six switch cells are drawn as cells of
 their own. Each passed DRC and LVS in a run of signoff with a configuration
 outside the project (26 Dec 2026), the three bootstrapped switch cells only
 against copies of their netlists without the kit's isolbox, which signoff's
-schematic reader refuses. No configuration in signoff/ checks them yet, and
-the core that places and wires them is not drawn yet (signoff/pending,
+schematic reader refuses. The core cell sar_core (438.6 by 344.7 um,
+layout/README.md section 6) places and wires them. It passed the kit's DRC
+in such a run, and LVS only against the same kind of copy. Its C-only
+extraction, put in place of the core's schematic in a copy of adc_static,
+converted 4.74 LSB off at tt (26 Dec, cause not found), so no configuration
+in signoff/ checks the drawn cells yet and the converter benches still
+simulate the core's schematic with the extracted OTA (signoff/pending,
 drawn_core).
+
+![Core layout](doc/core_layout.png)
 
 ![OTA layout](doc/ota_layout.png)
 
