@@ -97,8 +97,8 @@ build/synth/sar_ctrl.v: rtl/sar_ctrl.sv scripts/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
 
-build/synth/sar_ctrl.spice: build/synth/sar_ctrl.v scripts/logic_spice.tcl
-	tclsh scripts/logic_spice.tcl $< $(STDCELL_SPICE) $@
+build/synth/sar_ctrl.spice: rtl/sar_ctrl.sv build/synth/sar_ctrl.v scripts/logic_spice.tcl
+	tclsh scripts/logic_spice.tcl rtl/sar_ctrl.sv build/synth/sar_ctrl.v $(STDCELL_SPICE) $@
 
 # Testbench sequencer of the offset search
 build/rtl/search.vvp: rtl/sar_ctrl.sv benches/search.sv

@@ -352,13 +352,13 @@ C {sg13g2_pr/cap_cmim.sym} 1960 2340 0 0 {name=CR2 model=cap_cmim w=5.7u l=5.7u 
 C {lab_pin.sym} 1960.0 2310.0 0 0 {name=l215 sig_type=std_logic lab=rbn}
 C {lab_pin.sym} 1960.0 2370.0 0 0 {name=l216 sig_type=std_logic lab=rtn}
 T {refresh, 50 fF} 1880 2400 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 2480 2340 0 0 {name=MS1N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nmos_lv.sym} 2480 2340 0 0 {name=MS1N w=2u l=0.13u ng=1 model=sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2500.0 2310.0 0 0 {name=l217 sig_type=std_logic lab=rtp}
 C {lab_pin.sym} 2460.0 2340.0 0 0 {name=l218 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2500.0 2370.0 0 0 {name=l219 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2500.0 2340.0 0 0 {name=l220 sig_type=std_logic lab=VSS}
 T {refresh to VCM} 2400 2400 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 3000 2340 0 0 {name=MS1P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pmos_lv.sym} 3000 2340 0 0 {name=MS1P w=2u l=0.13u ng=1 model=sg13_lv_pmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 3020.0 2370.0 0 0 {name=l221 sig_type=std_logic lab=rtp}
 C {lab_pin.sym} 2980.0 2340.0 0 0 {name=l222 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 3020.0 2310.0 0 0 {name=l223 sig_type=std_logic lab=VCM}
@@ -370,13 +370,13 @@ C {lab_pin.sym} 380.0 2600.0 0 0 {name=l226 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 420.0 2630.0 0 0 {name=l227 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420.0 2600.0 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {refresh to the nominal sink bias} 320 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 920 2600 0 0 {name=MS3N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nmos_lv.sym} 920 2600 0 0 {name=MS3N w=2u l=0.13u ng=1 model=sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 940.0 2570.0 0 0 {name=l229 sig_type=std_logic lab=rtp}
 C {lab_pin.sym} 900.0 2600.0 0 0 {name=l230 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 940.0 2630.0 0 0 {name=l231 sig_type=std_logic lab=OP}
 C {lab_pin.sym} 940.0 2600.0 0 0 {name=l232 sig_type=std_logic lab=VSS}
 T {join the output} 840 2660 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 1440 2600 0 0 {name=MS3P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pmos_lv.sym} 1440 2600 0 0 {name=MS3P w=2u l=0.13u ng=1 model=sg13_lv_pmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1460.0 2630.0 0 0 {name=l233 sig_type=std_logic lab=rtp}
 C {lab_pin.sym} 1420.0 2600.0 0 0 {name=l234 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1460.0 2570.0 0 0 {name=l235 sig_type=std_logic lab=OP}
@@ -388,13 +388,13 @@ C {lab_pin.sym} 1940.0 2600.0 0 0 {name=l238 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 1980.0 2630.0 0 0 {name=l239 sig_type=std_logic lab=VCS}
 C {lab_pin.sym} 1980.0 2600.0 0 0 {name=l240 sig_type=std_logic lab=VSS}
 T {join the control node} 1880 2660 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 2480 2600 0 0 {name=MS5N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nmos_lv.sym} 2480 2600 0 0 {name=MS5N w=2u l=0.13u ng=1 model=sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 2500.0 2570.0 0 0 {name=l241 sig_type=std_logic lab=rtn}
 C {lab_pin.sym} 2460.0 2600.0 0 0 {name=l242 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 2500.0 2630.0 0 0 {name=l243 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} 2500.0 2600.0 0 0 {name=l244 sig_type=std_logic lab=VSS}
 T {refresh to VCM} 2400 2660 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 3000 2600 0 0 {name=MS5P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pmos_lv.sym} 3000 2600 0 0 {name=MS5P w=2u l=0.13u ng=1 model=sg13_lv_pmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 3020.0 2630.0 0 0 {name=l245 sig_type=std_logic lab=rtn}
 C {lab_pin.sym} 2980.0 2600.0 0 0 {name=l246 sig_type=std_logic lab=P1B}
 C {lab_pin.sym} 3020.0 2570.0 0 0 {name=l247 sig_type=std_logic lab=VCM}
@@ -406,13 +406,13 @@ C {lab_pin.sym} 380.0 2860.0 0 0 {name=l250 sig_type=std_logic lab=P1}
 C {lab_pin.sym} 420.0 2890.0 0 0 {name=l251 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420.0 2860.0 0 0 {name=l252 sig_type=std_logic lab=VSS}
 T {refresh to the nominal sink bias} 320 2920 0 0 0.2 0.2 {}
-C {sym/nmos_lv.sym} 920 2860 0 0 {name=MS7N w=0.3u l=0.13u ng=1 model=sg13_lv_nmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/nmos_lv.sym} 920 2860 0 0 {name=MS7N w=2u l=0.13u ng=1 model=sg13_lv_nmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 940.0 2830.0 0 0 {name=l253 sig_type=std_logic lab=rtn}
 C {lab_pin.sym} 900.0 2860.0 0 0 {name=l254 sig_type=std_logic lab=P2}
 C {lab_pin.sym} 940.0 2890.0 0 0 {name=l255 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 940.0 2860.0 0 0 {name=l256 sig_type=std_logic lab=VSS}
 T {join the output} 840 2920 0 0 0.2 0.2 {}
-C {sym/pmos_lv.sym} 1440 2860 0 0 {name=MS7P w=0.3u l=0.13u ng=1 model=sg13_lv_pmos as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sym/pmos_lv.sym} 1440 2860 0 0 {name=MS7P w=2u l=0.13u ng=1 model=sg13_lv_pmos as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {lab_pin.sym} 1460.0 2890.0 0 0 {name=l257 sig_type=std_logic lab=rtn}
 C {lab_pin.sym} 1420.0 2860.0 0 0 {name=l258 sig_type=std_logic lab=P2B}
 C {lab_pin.sym} 1460.0 2830.0 0 0 {name=l259 sig_type=std_logic lab=ON}

@@ -108,20 +108,25 @@ mim  CC2   ON   OP   7u 7u  "75 fF, bottom plate on the other output"
 # The control node leaves the cell on two pins, VCS on the capacitor side and
 # VCG at the sink gates, so that a testbench can break the CMFB loop between
 # them. Every level above joins the two.
+#
+# The gates that pass VCM and the outputs have neither device above
+# threshold near mid-supply at ss_cold. At 0.3 um they left each refresh
+# capacitor 17 mV behind its output 120 ns into P2, a slow differential load
+# on the integrator. At 2 um the lag is 0.4 mV after 80 ns.
 mim  CM1   VCS  OP   5.7u 5.7u  "sense, 50 fF"
 mim  CM2   VCS  ON   5.7u 5.7u  "sense, 50 fF"
 mim  CR1   rbp  rtp  5.7u 5.7u  "refresh, 50 fF"
 mim  CR2   rbn  rtn  5.7u 5.7u  "refresh, 50 fF"
 
-nmos MS1N  rtp  P1   VCM  VSS 0.3u 0.13u 1 "refresh to VCM"
-pmos MS1P  rtp  P1B  VCM  VDD 0.3u 0.13u 1 "refresh to VCM"
+nmos MS1N  rtp  P1   VCM  VSS 2u   0.13u 1 "refresh to VCM"
+pmos MS1P  rtp  P1B  VCM  VDD 2u   0.13u 1 "refresh to VCM"
 nmos MS2   rbp  P1   vbn  VSS 0.3u 0.13u 1 "refresh to the nominal sink bias"
-nmos MS3N  rtp  P2   OP   VSS 0.3u 0.13u 1 "join the output"
-pmos MS3P  rtp  P2B  OP   VDD 0.3u 0.13u 1 "join the output"
+nmos MS3N  rtp  P2   OP   VSS 2u   0.13u 1 "join the output"
+pmos MS3P  rtp  P2B  OP   VDD 2u   0.13u 1 "join the output"
 nmos MS4   rbp  P2   VCS  VSS 0.3u 0.13u 1 "join the control node"
-nmos MS5N  rtn  P1   VCM  VSS 0.3u 0.13u 1 "refresh to VCM"
-pmos MS5P  rtn  P1B  VCM  VDD 0.3u 0.13u 1 "refresh to VCM"
+nmos MS5N  rtn  P1   VCM  VSS 2u   0.13u 1 "refresh to VCM"
+pmos MS5P  rtn  P1B  VCM  VDD 2u   0.13u 1 "refresh to VCM"
 nmos MS6   rbn  P1   vbn  VSS 0.3u 0.13u 1 "refresh to the nominal sink bias"
-nmos MS7N  rtn  P2   ON   VSS 0.3u 0.13u 1 "join the output"
-pmos MS7P  rtn  P2B  ON   VDD 0.3u 0.13u 1 "join the output"
+nmos MS7N  rtn  P2   ON   VSS 2u   0.13u 1 "join the output"
+pmos MS7P  rtn  P2B  ON   VDD 2u   0.13u 1 "join the output"
 nmos MS8   rbn  P2   VCS  VSS 0.3u 0.13u 1 "join the control node"

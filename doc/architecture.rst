@@ -19,10 +19,11 @@ two 300 fF units halve a reference charge by passive sharing at every bit
 cycle, and the integrator adds or subtracts that packet according to the last
 decision.
 
-The bench supplies VDD, VSS, the 0.6 V reference VREF and a 3 MHz clock. Full
-scale is +-0.6 V differential, so 1 LSB is 4.6875 mV. The input common mode is
-0.6 V +- 50 mV, driven through 1 kohm per side. Twelve clock periods make one
-conversion.
+The bench supplies VDD, VSS, the 0.6 V reference VREF through 20 ohm with no
+decoupling, as in every testbench that holds the converter, and a 3 MHz clock.
+Full scale is +-0.6 V differential, so 1 LSB is 4.6875 mV. The input common
+mode is 0.6 V +- 50 mV, driven through 1 kohm per side. Twelve clock periods
+make one conversion.
 
 2 Operation
 ===========

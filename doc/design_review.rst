@@ -387,6 +387,25 @@ extracted OTA and the schematic of the other cells, one bench at one corner.
        terms from the block benches.
      - model and sndr in signoff/pending
 
+A packet that crosses mid-supply was found after the first cut and is listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At ss_cold +0.2357 V takes both outputs across mid-supply, where the
+       0.3 um CMFB gates have no overdrive; settling took 156 ns.
+     - serious
+     - 2/0.13 um CMFB gates: 87.7 ns on the extracted OTA.
+     - integrator_settling_mid (int_step at +0.2357 V, every corner)
+
 2 Changes to the plan
 =====================
 

@@ -293,6 +293,68 @@ order they were met.
      runs, but the whole run with it (run G, cut off after 47 minutes)
      stopped adc_supply at ss_cold, adc_power and 4 of the first 18 offset
      samples, each with every node at NaN.
+   The commit with these settings (0e07de6) passed CI in 6,053 s. The
+   next whole run here (run I, 26 Dec, after the CMFB gate change of 2.34)
+   took 217 minutes, with every converter run up to twice as long as in
+   run F at an unchanged count of time points, and signoff stopped
+   adc_static at ss_cold and adc_dynamic at their 60-minute limit. The
+   time therefore depends on the machine as much as on the decks.
+   The commit after run I (404521c) did not finish CI within 7,200 s. On
+   27 Dec a 16-period copy of adc_static at tt from run F's commit
+   (061215f) and one from the present commit ran side by side in 459 and
+   449 s, with 21,637 and 21,617 accepted time points, so the circuit costs
+   what it did in run F (about 28 s a period here, against about 17 s in
+   run F's table). A three-period copy took 89 s alone at 00:30 and 61 s
+   at 01:45, so the machine's speed moves by a half within hours. On the
+   16-period copy chgtol = 1e-14 ran in 350 s, a 1 ns largest step in
+   408 s and both in 304 s, with the same code; neither was taken, for the
+   stops of 1.6 and 1.15. The 0.65 V common-mode row, which signoff starts
+   last, runs its eight inputs as two runs of four (half = 1 and 2), so
+   that it ends beside the short benches instead of alone.
+   Run K (27 Dec, commit 383f188) had not ended after 182 minutes, with 60
+   of its 72 runs finished, every figure among them equal to run I's;
+   signoff stopped adc_power at its 60-minute limit there, so every
+   converter bench now has 90 minutes a run.
+   Also tried on 27 Dec and dropped: a 2 ns largest step with breakpoints
+   2, 1 and 0.5 ns ahead of every clock edge. With the 0.5 ns cap, 600 of
+   the 1,400 time points of a period lie at the cap in the 290 ns between
+   the clock edges; the rest lie in the 20 ns after each edge, where the
+   kit cells of the clock generator and drivers switch in sequence. On a
+   6-period copy of adc_static at tt (the OTA extracted, every other cell
+   from its schematic, as in every run here) the setting took the Newton iterations
+   from 26,485 to 21,467 (19 %), and X+ moved by at most 60 uV; a 5 ns cap
+   took 23 %, and a comb of breakpoints every 0.5 ns through the 24 ns
+   after each edge 14 %, as each breakpoint restarts the step at 0.1 ns.
+   Of the first six adc_offset samples with it, five read within 0.05 mV
+   of run K and ngspice stopped sample 3 at 7.84 us, 8.9 ns after a clock
+   edge, on the isolated-well diode of the input switch (xinp.xdi8), the
+   node of run F's three stops. A rerun of that deck with the switch's
+   nodes saved stopped at the same time point: there the isolated p-well
+   of XM8 (node MID of swboot) floated at 1.04 V with XM8 and XM9 off,
+   held only by junction leakage, as it does in every tracking phase (1.04
+   to 1.12 V), and the step had grown to 0.3 ns with no edge near. That
+   high-impedance node is the likely weak point of the Newton solve; it is
+   not mended yet. The present decks ran to the end in runs
+   I and K with the same figures, and a deck's run is repeatable, so they
+   stay as they are. Run L (27 Dec, commit 9e9a757) ran the whole
+   .ci/run in 191 minutes with every row measured and every figure equal
+   to runs I and K; its runs took 1,484 minutes of the eight cores.
+
+1.19 The power bench ran a sequencer that did not convert
+   Cause: Yosys 0.69 writes keep second in the gate-level header of
+   sar_ctrl, and sequencer_cells.inc instanced the synthesised netlist by
+   position in the RTL's order. The comparator's Q drove rst_n, keep drove
+   the reset source's node and the logic's comp input sat on the undriven
+   TRACK net. adc_power converted 0.1 V to code 0 and its 190.9 uW (run F)
+   came from that state; power_average.tcl reads charges alone and nothing
+   checked the codes.
+   Fix: logic_spice.tcl writes the subcircuit's ports in the RTL's order
+   and refuses a netlist whose ports differ from the RTL's, and the project
+   row power_codes holds adc_power's two codes to 1.5 LSB. The first
+   conversion of a 14-period copy of adc_power at tt (26 Dec, extracted
+   OTA before the change of 2.34, every other cell from its schematic)
+   gave code 0 with the old port order and 149 with the new (ideal
+   148.83).
 
 2 Blocks
 ========
@@ -505,6 +567,21 @@ order they were met.
    Fix: each boost capacitor is held at 0.8 VDD through a high resistance,
    10 Mohm in the autozero cases of ota_loop (acting below 200 kHz) and
    1 Gohm in ota_gain, and opened where the switch recharges it itself.
+
+2.34 Settling past 120 ns for packets that cross mid-supply
+   Cause: the CMFB gates that join each refresh capacitor to VCM in P1 and
+   to its output in P2 were 0.3/0.13 um transmission gates, and near
+   mid-supply at ss_cold neither device is above threshold. The refresh
+   capacitors lagged their outputs by 17 mV 120 ns into P2, decaying with
+   about 43 ns, and drew a slow differential current from the integrator.
+   int_step stepped only +0.55 V, whose outputs stay far from mid-supply;
+   at +0.2357 V both outputs cross it and the output left the 0.1 % band
+   until the end of the phase (156 ns, extracted OTA, ss_cold, 26 Dec).
+   Fix: 2/0.13 um gates on both sides of each refresh capacitor (1 um gave
+   83.3 ns and 2 um 77.3 ns on the OTA schematic), and the project row
+   integrator_settling_mid times +0.2357 V at every corner. On the
+   extracted OTA int_step reads 87.7 ns at +0.2357 V and 78.3 ns at
+   +0.55 V at ss_cold (signoff sim, 26 Dec).
 
 3 Layout
 ========

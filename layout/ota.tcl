@@ -38,8 +38,8 @@ proc ota_plan {} {
         {10000 {lsr vbn/2000 VSS}}
         {10000 {dbn dbn/2000 VSS dbn/2000 gpn}}
         {10000 {dbp dbp/2000 VSS dbp/2000 gpp}}
-        {300   {VCM P1/130 rtp P2/130 OP}}
-        {300   {VCM P1/130 rtn P2/130 ON}}
+        {2000  {VCM P1/130 rtp P2/130 OP}}
+        {2000  {VCM P1/130 rtn P2/130 ON}}
         {300   {vbn P1/130 rbp P2/130 VCS}}
         {300   {vbn P1/130 rbn P2/130 VCS}}
     }
@@ -48,8 +48,8 @@ proc ota_plan {} {
         [list 10000 [pairs VDD vbp/1000 {foldn foldp foldp foldn xbp foldn foldp foldp foldn}]] \
         {10000 {foldn gpn/500 ON gpn/500 foldn}} \
         {10000 {foldp gpp/500 OP gpp/500 foldp}} \
-        {300   {VCM P1B/130 rtp P2B/130 OP}} \
-        {300   {VCM P1B/130 rtn P2B/130 ON}}]
+        {2000  {VCM P1B/130 rtp P2B/130 OP}} \
+        {2000  {VCM P1B/130 rtn P2B/130 ON}}]
 
     row ota_p2 p {
         {10000 {VDD vbp/1000 tan vbp/1000 VDD vbp/1000 tap vbp/1000 VDD vbp/1000 tbn vbp/1000 VDD vbp/1000 tbp vbp/1000 VDD vbp/1000 vrc}}

@@ -1,0 +1,12 @@
+/* Gate-level counter whose header lost count[1] */
+module counter(clk, keep, rst_n, \count[0] );
+  input clk;
+  output keep;
+  input rst_n;
+  output \count[0] ;
+  wire _0_;
+  sg13g2_inv_1 _1_ (.A(\count[0] ), .Y(_0_));
+  sg13g2_dfrbp_1 _2_ (.CLK(clk), .D(_0_), .Q(\count[0] ), .RESET_B(rst_n));
+  sg13g2_dfrbp_1 _3_ (.CLK(clk), .D(\count[0] ), .Q(\count[1] ), .RESET_B(rst_n));
+  sg13g2_buf_1 _4_ (.A(\count[1] ), .X(keep));
+endmodule

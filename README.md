@@ -21,38 +21,42 @@ unit capacitors.
 ## 1 Results
 
 The table below gives every row of the specification and every row of the
-project's own, as measured by run F: `.ci/run` on a clean clone of commit
-061215f with an empty HOME, 25 Dec 2026. Since then the array's dummies,
-the offset search and the drawn cells have changed (section 4), and no whole
-run of the present commit has been made. The OTA is extracted from its drawn
-layout (C only); every other cell is simulated from its schematic with
-junction areas and estimated wire loads. The worst corner or sample is named,
-and "pending" rows stand in signoff/pending with their reason.
+project's own, as measured by run L: the whole `.ci/run` on a clean clone
+of commit 9e9a757 with an empty HOME, 27 Dec 2026, which ran every row to
+the end; every figure that the earlier runs I and K also measured is the
+same in all three. The OTA is extracted from its drawn layout (C only);
+every other cell is simulated from its schematic with junction areas and
+estimated wire loads. The worst corner or sample is named, and "pending"
+rows stand in signoff/pending with their reason. Every figure holds for
+VREF driven through 20 ohm with no decoupling, as the benches drive it; a
+reference source of kilohms without decoupling fails the static_codes row.
 
 | Row | Limit | Worst value | Corner | Status |
 |-----|-------|-------------|--------|--------|
-| static_codes | <= 1.5 LSB | 0.74 LSB (0.31 at tt and ss_cold) | ff_hot | met |
+| static_codes | <= 1.5 LSB | 0.74 LSB (0.31 at tt, 0.31 at ss_cold) | ff_hot | met |
 | static_codes_cm_high (own row) | <= 1.5 LSB | 0.31 LSB | ss_cold, 0.65 V input common mode | met |
 | conversion_typical | <= 1.5 LSB | 0.42 LSB | tt | met |
 | supply_ripple | <= 1 LSB | 1 LSB (0 at tt and ss_cold) | ff_hot | met |
-| supply_ripple_mismatch | <= 1 LSB | 0 LSB on all 10 samples | tt | met |
-| power | <= 480 uW | 190.9 uW | tt | met |
-| offset_sigma | <= 6 mV | 3.57 mV on 27 of 30 samples; 3.44 mV on 30 with three reruns | tt | pending (tool: ngspice stops 3 samples) |
+| supply_ripple_mismatch | <= 1 LSB | 1 LSB on sample 6, 0 on the other nine | tt | met |
+| power | <= 480 uW | 154.5 uW (VDD 150.7 uW with the logic, VREF 3.8 uW) | tt | met |
+| power_codes (own row) | <= 1.5 LSB | 0.17 LSB (codes 149 and 149 for 0.1 V) | tt | met |
+| offset_sigma | <= 6 mV | 2.40 mV on 30 samples | tt | met |
 | ota_dc_gain | >= 60 dB | 75.1 dB | ff_hot | met |
-| integrator_settling | <= 120 ns | 81.9 ns | ss_cold | met |
-| integrator_settling_cm_high (own row) | <= 120 ns | 83.5 ns | ss_cold, 0.65 V | met |
-| ota_stability | >= 60 deg | 80.9 deg | ff_hot | met |
+| integrator_settling | <= 120 ns | 78.3 ns | ss_cold | met |
+| integrator_settling_cm_high (own row) | <= 120 ns | 80.0 ns | ss_cold, 0.65 V | met |
+| integrator_settling_mid (own row) | <= 120 ns | 87.7 ns | ss_cold, +0.2357 V | met |
+| ota_stability | >= 60 deg | 80.6 deg | ff_hot | met |
 | ota_stability_p1 (own row) | >= 60 deg | 71.4 deg | ff_hot | met |
 | ota_stability_autozero (own row) | >= 60 deg | 68.8 deg | ff_hot | met |
-| cmfb_stability | >= 45 deg | 85.9 deg | ss_cold | met |
+| cmfb_stability | >= 45 deg | 83.6 deg | ss_cold | met |
 | bias_startup | <= 20 us | 7.57 us | ss_cold | met |
 | bias_final_current (own row) | <= 1 % | 0 % | all three | met |
 | bias_startup_off (own row) | <= 5 nA | 0.0007 nA | ff_hot | met |
-| start_bias, start_vcm, start_vx (own rows) | <= 1 %, 1 mV, 1 mV | 0.0004 %, 0.13 mV, 0.21 mV | ff_hot, ss_cold, ss_cold | met |
+| start_bias, start_vcm, start_vx (own rows) | <= 1 %, 1 mV, 1 mV | 0.0004 %, 0.12 mV, 0.20 mV | ff_hot, ss_cold, ss_cold | met |
 | soa_violations (own row) | 0 | 0 | all three | met |
-| integrator_packet (own row) | <= 0.25 LSB | 0.083 LSB | ff_hot | met |
-| integrator_swing (own row) | >= 0 mV | 8.8 mV | ff_hot | met |
-| comparator_kickback (own row) | <= 1 mV | 0.115 mV | ff_hot | met |
+| integrator_packet (own row) | <= 0.25 LSB | 0.085 LSB | ff_hot | met |
+| integrator_swing (own row) | >= 0 mV | 10.2 mV | ff_hot | met |
+| comparator_kickback (own row) | <= 1 mV | 0.157 mV | ff_hot | met |
 | comparator_soa, comparator_decisions (own rows) | 0 | 0 | all three | met |
 | comparator_delay (own row) | <= 155 ns | 2.33 ns | ss_cold | met |
 | comparator_power (own row) | <= 20 uW | 12.3 uW | tt | met |
@@ -62,12 +66,14 @@ and "pending" rows stand in signoff/pending with their reason.
 | logic_bench, logic_reset | 0 | - | - | pending: not built |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | - | - | pending: flow not built |
 
-Run F ended SIGNOFF OPEN for signoff/orochargesar.toml and SIGNOFF PASS for
-signoff/ota.toml, and `make test` printed "89 passed, 0 failed". ngspice
-stopped 3 of the 30 adc_offset samples (doc/failures.rst 1.6); every other
-run went to the end. The offset, the static codes and conversion_typical
-improved after the sharing drive change (doc/failures.rst 1.16), which moved
-the packet sum from 1.08 LSB to within 0.25 LSB.
+Run L ended SIGNOFF OPEN for signoff/orochargesar.toml, every failure in
+it standing in signoff/pending (the model and the logic flow, not built),
+and SIGNOFF PASS for signoff/ota.toml; `make test` printed "96 passed, 0
+failed" and `.ci/run` exited 0 after 191 minutes, past CI's 120-minute
+limit (section 4). No ngspice run stopped by itself, none of the 30
+adc_offset samples among them. The power row of earlier runs (190.9 uW in
+run F) came from a sequencer wired in the wrong port order that did not
+convert (doc/failures.rst 1.19).
 
 No row is signed off: only a run that ends SIGNOFF PASS is, and this one
 cannot until the model, the logic flow and the drawn core exist.
@@ -103,36 +109,48 @@ other tool is absent.
 ## 4 Simulation time and CI budget
 
 Every converter bench runs with one setting, a 0.5 ns largest step
-(doc/failures.rst 1.6). It removed the ngspice stops at clock edges from the
-runs measured before run F, but run F still stopped 3 of its 30 adc_offset
-samples. The table below gives the ngspice CPU
-time of each bench in run F, eight runs at a time on the eight cores.
+(doc/failures.rst 1.6); in runs I, K and L ngspice stopped no run by
+itself. The table below gives the wall time of each bench in run L, eight
+runs at a time on the eight cores, each run from its deck's start to its
+log's end, with nothing else running on the machine.
 
-| Bench | Runs | CPU time | Longest run |
-|-------|------|----------|-------------|
-| adc_supply | 13 (3 corners, 10 tt samples) | 298 min | 25.8 min |
-| adc_offset | 30 (tt samples, 3 stopped early) | 292 min | 12.3 min |
-| adc_static | 4 (3 corners, ss_cold at 0.65 V) | 104 min | 27.4 min |
-| adc_power | 1 (tt, sar_ctrl as synthesised kit cells) | 55 min | 55.0 min |
-| adc_dynamic | 1 (tt) | 27 min | 27.1 min |
-| adc_soa | 3 | 20 min | 6.8 min |
-| ota_gain, ota_loop, bias_start, comparator, int_step | 16 | under 1 min each | - |
-| all | 68 | about 800 min | - |
+| Bench | Runs | Wall time | Longest run |
+|-------|------|-----------|-------------|
+| adc_offset | 30 (tt samples) | 547 min | 22.6 min |
+| adc_supply | 13 (3 corners, 10 tt samples) | 532 min | 48.3 min |
+| adc_static | 3 (3 corners) | 130 min | 44.4 min |
+| adc_power | 1 (tt, sar_ctrl as synthesised kit cells) | 65 min | 64.6 min |
+| adc_static_cm | 2 (ss_cold, 0.65 V input common mode, two halves) | 52 min | 26.0 min |
+| comparator | 3 (3 corners) | 47 min | 15.7 min |
+| adc_dynamic | 1 (tt) | 46 min | 45.7 min |
+| adc_soa | 3 (3 corners) | 39 min | 13.7 min |
+| int_step | 7 (3 corners and 4 own conditions) | 19 min | 2.9 min |
+| ota_gain, ota_loop, bias_start | 9 | 7 min | 1.8 min |
+| all | 72 | about 1,484 min | - |
 
-Two faster settings were tried on 26 Dec and dropped (doc/failures.rst
-1.18): trapezoidal integration (run G, stopped after 47 minutes with six
-runs stopped by ngspice) and the KLU solver (run H, whose operating point
-at ff_hot started the reference from zero current). Run H's spec check ran
-653 CPU minutes in its first 89 minutes. The converter benches now run as in
-run F, with the offset search of 33.5 periods a sample instead of 38.5.
+The whole `.ci/run` of run L took 191 minutes: 1,484 minutes of runs on
+eight cores cannot end before 186, so the order of the runs costs about
+four. Run F had taken 115.5 minutes, commit 0e07de6 passed CI in 6,053 s,
+and the commits after run I did not finish within CI's 7,200 s. The
+circuit costs what it did in run F: a 16-period copy of adc_static at tt
+from run F's commit and one from the present commit took 21,637 and 21,617
+accepted time points, and 459 and 449 s side by side. A converter period
+took about 27 s of one core in run L against about 17 s in run F, and the
+machine's speed moved by a half within hours on 27 Dec (doc/failures.rst
+1.18). The mismatch samples of adc_supply and adc_offset, which the
+specification fixes at 10 and 30, take about two thirds of the time.
+Against CI's 120-minute limit and its 30-minute aim the budget stays open
+(signoff/pending, ci_time).
 
-The whole `.ci/run` of run F took 115.5 minutes of wall time (6,929 s, of
-which 6,892 s are the spec check of signoff/orochargesar.toml), against the
-30-minute aim and the 120-minute limit of CI. For its first ten minutes four
-runs of `make robustness` shared the machine. The mismatch samples of
-adc_supply and adc_offset, which the specification fixes at 10 and 30, take
-three quarters of the CPU time, and the long adc_static run of the project's
-0.65 V row starts last and runs alone for the last 20 minutes.
+Faster settings were tried and dropped (doc/failures.rst 1.15 and 1.18):
+trapezoidal integration (run G, six runs stopped by ngspice), the KLU
+solver (run H, whose operating point at ff_hot started the reference from
+zero current), chgtol = 1e-14 and a 1 ns largest step, which took 22 %
+and 9 % off a 16-period adc_static copy and were not run further for the
+stops that both settings risk, and a 2 ns largest step between the clock
+edges with breakpoints ahead of each edge, which took 19 % of the Newton
+iterations out of a 6-period copy but stopped one of the first six
+adc_offset samples.
 
 ## 5 Records outside CI
 
@@ -190,6 +208,12 @@ five cases, from the run of 25 Dec 2026 before the sharing drive change.
 | comparator_decisions | 0 | 0 | three cases |
 | comparator_delay | <= 155 ns | 2.26 ns | ss_cold_passives_bcs (three cases) |
 | comparator_power | <= 20 uW | 18.2 uW | ss_cold_high (three cases) |
+
+After the change of the CMFB gates (doc/failures.rst 2.34), int_step at
++0.2357 V, whose first packet takes both outputs across mid-supply, was run
+at the five crossings on 26 Dec, on the extracted OTA and the schematic of
+the other cells (integrator_settling_mid): 54.0 to 72.6 ns, the longest at
+ss_hot_low. The rows of the table above were not rerun.
 
 The integrator's swing misses at ff_hot_low with a 0.65 V input common mode,
 and ngspice stops the comparator bench at ss_hot_low and at ff_hot_low (the
