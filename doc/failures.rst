@@ -339,6 +339,39 @@ order they were met.
    stay as they are. Run L (27 Dec, commit 9e9a757) ran the whole
    .ci/run in 191 minutes with every row measured and every figure equal
    to runs I and K; its runs took 1,484 minutes of the eight cores.
+   Three more changes were tried later on 27 Dec, each on copies outside
+   the repository, and dropped; the decks and cells are those of run L.
+   - A PMOS from VDD to MID, gated by ONB, that holds MID and the
+     isolated well at VDD while the switch is on, with a 1 ns largest
+     step and chgtol = 1e-14: it converted +0.2357 V to the same code
+     (178) as the present cell in a 14-period deck at the present
+     settings, but all eight make-robustness runs at tt and ss_cold (sets
+     1 to 4) stopped, between 0.34 and 13.34 us, each 6.5 to 11.1 ns after
+     a clock edge, where P1, the drivers, the flip switches and the
+     comparator switch in turn. A held MID did not make the larger steps
+     safe, so it is not the cause of the stops.
+   - A step guard: two 1 pF capacitors on sources that swing as a sine
+     and a cosine of 3 ns period through the 42 ns around every clock
+     edge, so that the truncation error keeps the step near 0.3 ns there,
+     with a 5 ns largest step between the edges. A first version whose
+     windows ended abruptly stopped at the end of a window. With smooth
+     windows, a 14-period deck at tt (one conversion of +0.2357 V, code
+     178) took 15,932 accepted and 6,146 rejected time points and 64,580
+     Newton iterations, 1,138 points and 4,613 iterations a period,
+     against 1,280 and 4,417 for the present setting in a 6-period copy
+     of the same deck: no gain.
+   - chgtol = 1e-14 with the present 0.5 ns largest step, on adc_offset's
+     samples at tt: of the first ten, sample 1 stopped at 0.340 us and
+     sample 2 at 8.007 us, each about 6.6 ns after a clock edge, where P1
+     rises.
+   The 6-period copy at tt with every node saved shows where the time
+   goes: 785 of the 1,280 accepted points a period are steps under
+   0.45 ns, and the node that moves most at each of them lies in the
+   drivers (295 a period), the clock generator (289), the comparator (80)
+   or the switch cells (69). No cell holds more than 45 (the buffer that
+   squares the clock generator's P1 delay), so no single cell accounts
+   for the time; it is spread over the hundred or so kit-cell transitions
+   that follow each clock edge, each resolved in steps of about 5 ps.
 
 1.19 The power bench ran a sequencer that did not convert
    Cause: Yosys 0.69 writes keep second in the gate-level header of

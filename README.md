@@ -150,7 +150,13 @@ and 9 % off a 16-period adc_static copy and were not run further for the
 stops that both settings risk, and a 2 ns largest step between the clock
 edges with breakpoints ahead of each edge, which took 19 % of the Newton
 iterations out of a 6-period copy but stopped one of the first six
-adc_offset samples.
+adc_offset samples. After run L three more were tried and dropped: a PMOS
+that holds the isolated well of the bootstrapped switches' cascode at VDD,
+with a 1 ns largest step and chgtol = 1e-14 (all eight robustness runs at
+tt and ss_cold stopped), a step guard that keeps the step near 0.3 ns
+around each clock edge and allows 5 ns between (no fewer Newton
+iterations), and chgtol = 1e-14 alone (two of the first ten offset samples
+stopped). The decks are those of run L.
 
 ## 5 Records outside CI
 
