@@ -31,4 +31,8 @@ xsoaprobe soaprobe 0 0 0 sg13_lv_nmos w=0.15u l=0.13u
 .save v(code)
 .meas tran code_top    find v(code) at={14*period}
 .meas tran code_bottom find v(code) at={26*period}
+
+* The voltages count only from a converter that converts: +0.6 V is full
+* scale (ideal 256, held at 255) and -0.6 V the bottom (ideal 0).
+.meas tran code_error_lsb param='max(255 - code_top, code_bottom)'
 .end

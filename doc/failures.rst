@@ -389,6 +389,26 @@ order they were met.
    gave code 0 with the old port order and 149 with the new (ideal
    148.83).
 
+1.20 The SOA bench ran without its sequencer under a path with capitals
+   Cause: scripts/soa_check.tcl wrote the d_cosim image of sar_ctrl into
+   its deck as an absolute path under the project's root, and ngspice
+   reads a model line in lower case. Run M (27 Dec) ran from a clone in
+   /work/ci_M, so Icarus was asked for /work/ci_m/build/rtl/sar_ctrl.vvp
+   and could not open it. At tt and ff_hot the converter then ran without
+   a sequencer, converted +0.6 and -0.6 V to codes 0 and 0, and the SOA
+   check passed on that circuit; at ss_cold ngspice waited for the
+   sequencer until signoff's 45-minute limit stopped it. The decks that
+   signoff runs itself were not touched, because signoff copies each
+   image into the run folder under a name of its own.
+   Fix: soa_check.tcl copies every d_cosim image into its run folder under
+   a lower-case name and fails when one cannot be read, and the project
+   row soa_codes holds the two codes of the SOA bench within 1.5 LSB of
+   255 and 0. The cases cosim_image and cosim_missing of
+   tests/cases/soa_check cover the copy. In a copy of the project under a
+   folder with capitals, the cosim_image case raised TRACK to 1.2 V with
+   the new script; the old script could not open the image there and its
+   ngspice had not ended after a minute when it was stopped.
+
 2 Blocks
 ========
 

@@ -352,6 +352,25 @@ foreach line $deck_lines {
     lappend body_text $line
 }
 
+# ngspice reads a d_cosim model line in lower case, sim_args included, so an
+# image under a path with capitals would not be found and the run would go on
+# without its sequencer. Each image is copied into the run folder under a
+# lower-case name, as signoff does for the decks it runs itself.
+set images 0
+set rewritten {}
+foreach line $body_text {
+    if {[regexp -nocase -indices {sim_args\s*=\s*\[\s*"([^"]+)"} $line -> span]} {
+        set image [string range $line {*}$span]
+        if {[file pathtype $image] ne "absolute"} { set image [file join $root $image] }
+        if {![file readable $image]} { fail "cannot read the d_cosim image $image" }
+        set copy cosim[incr images]
+        file copy -force $image [file join $dir $copy]
+        set line [string replace $line {*}$span ./$copy]
+    }
+    lappend rewritten $line
+}
+set body_text $rewritten
+
 set run [file join $dir soa_run.sp]
 set log [file join $dir soa_run.log]
 set handle [open $run w]

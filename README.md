@@ -21,10 +21,12 @@ unit capacitors.
 ## 1 Results
 
 The table below gives every row of the specification and every row of the
-project's own, as measured by run L: the whole `.ci/run` on a clean clone
-of commit 9e9a757 with an empty HOME, 27 Dec 2026, which ran every row to
-the end; every figure that the earlier runs I and K also measured is the
-same in all three. The OTA is extracted from its drawn layout (C only);
+project's own, as measured by run M: the whole `.ci/run` on a clean clone
+of commit fcca20c with an empty HOME, 27 Dec 2026. Every figure of run M
+equals that of run L (commit 9e9a757, the same decks, on a slower machine)
+and of the earlier runs I and K where they measured it. The two SOA rows
+come from run soa_N (below), as run M's SOA bench ran without its
+sequencer. The OTA is extracted from its drawn layout (C only);
 every other cell is simulated from its schematic with junction areas and
 estimated wire loads. The worst corner or sample is named, and "pending"
 rows stand in signoff/pending with their reason. Every figure holds for
@@ -53,7 +55,8 @@ reference source of kilohms without decoupling fails the static_codes row.
 | bias_final_current (own row) | <= 1 % | 0 % | all three | met |
 | bias_startup_off (own row) | <= 5 nA | 0.0007 nA | ff_hot | met |
 | start_bias, start_vcm, start_vx (own rows) | <= 1 %, 1 mV, 1 mV | 0.0004 %, 0.12 mV, 0.20 mV | ff_hot, ss_cold, ss_cold | met |
-| soa_violations (own row) | 0 | 0 | all three | met |
+| soa_violations (own row) | 0 | 0 (largest pair 1.536 V) | all three (ff_hot) | met |
+| soa_codes (own row) | <= 1.5 LSB | 0 LSB (codes 255 and 0 for +0.6 and -0.6 V) | all three | met |
 | integrator_packet (own row) | <= 0.25 LSB | 0.085 LSB | ff_hot | met |
 | integrator_swing (own row) | >= 0 mV | 10.2 mV | ff_hot | met |
 | comparator_kickback (own row) | <= 1 mV | 0.157 mV | ff_hot | met |
@@ -66,12 +69,20 @@ reference source of kilohms without decoupling fails the static_codes row.
 | logic_bench, logic_reset | 0 | - | - | pending: not built |
 | logic_route, logic_slack_slow, logic_slack_fast | 0, >= 0 ns | - | - | pending: flow not built |
 
-Run L ended SIGNOFF OPEN for signoff/orochargesar.toml, every failure in
-it standing in signoff/pending (the model and the logic flow, not built),
-and SIGNOFF PASS for signoff/ota.toml; `make test` printed "96 passed, 0
-failed" and `.ci/run` exited 0 after 191 minutes, past CI's 120-minute
-limit (section 4). No ngspice run stopped by itself, none of the 30
-adc_offset samples among them. The power row of earlier runs (190.9 uW in
+Run M ended SIGNOFF FAIL for signoff/orochargesar.toml and SIGNOFF PASS
+for signoff/ota.toml, and `make test` printed "95 passed, 1 failed". Its
+one failure beyond signoff/pending was soa_violations: the clone lay in a
+folder with a capital, ngspice looked for the sequencer's image under the
+lower-case path, and adc_soa ran without a sequencer at tt and ff_hot
+(codes 0 and 0) and waited for it at ss_cold until signoff's 45-minute
+limit (doc/failures.rst 1.20). scripts/soa_check.tcl now copies the image
+into its run folder, and the new row soa_codes fails a converter that
+does not convert. Run soa_N (27 Dec, adc_soa at the three corners from a
+copy of the present tree in a folder with capitals, the other decks as in
+run M) gave codes 255 and 0 at every corner and no violation. No ngspice
+run of run M stopped by itself, none of the 30 adc_offset samples among
+them. Run L had ended SIGNOFF OPEN, every failure in signoff/pending,
+with "96 passed, 0 failed". The power row of earlier runs (190.9 uW in
 run F) came from a sequencer wired in the wrong port order that did not
 convert (doc/failures.rst 1.19).
 
@@ -109,37 +120,41 @@ other tool is absent.
 ## 4 Simulation time and CI budget
 
 Every converter bench runs with one setting, a 0.5 ns largest step
-(doc/failures.rst 1.6); in runs I, K and L ngspice stopped no run by
-itself. The table below gives the wall time of each bench in run L, eight
+(doc/failures.rst 1.6); in runs I, K, L and M ngspice stopped no run by
+itself. The table below gives the wall time of each bench in run M, eight
 runs at a time on the eight cores, each run from its deck's start to its
-log's end, with nothing else running on the machine.
+log's end, with nothing else running on the machine, and for adc_soa the
+three runs of run soa_N, which ran side by side with nothing else.
 
 | Bench | Runs | Wall time | Longest run |
 |-------|------|-----------|-------------|
-| adc_offset | 30 (tt samples) | 547 min | 22.6 min |
-| adc_supply | 13 (3 corners, 10 tt samples) | 532 min | 48.3 min |
-| adc_static | 3 (3 corners) | 130 min | 44.4 min |
-| adc_power | 1 (tt, sar_ctrl as synthesised kit cells) | 65 min | 64.6 min |
-| adc_static_cm | 2 (ss_cold, 0.65 V input common mode, two halves) | 52 min | 26.0 min |
-| comparator | 3 (3 corners) | 47 min | 15.7 min |
-| adc_dynamic | 1 (tt) | 46 min | 45.7 min |
-| adc_soa | 3 (3 corners) | 39 min | 13.7 min |
-| int_step | 7 (3 corners and 4 own conditions) | 19 min | 2.9 min |
-| ota_gain, ota_loop, bias_start | 9 | 7 min | 1.8 min |
-| all | 72 | about 1,484 min | - |
+| adc_supply | 13 (3 corners, 10 tt samples) | 346 min | 29.9 min |
+| adc_offset | 30 (tt samples) | 315 min | 12.9 min |
+| adc_static | 3 (3 corners) | 92 min | 31.6 min |
+| adc_power | 1 (tt, sar_ctrl as synthesised kit cells) | 38 min | 38.0 min |
+| adc_dynamic | 1 (tt) | 31 min | 31.2 min |
+| adc_static_cm | 2 (ss_cold, 0.65 V input common mode, two halves) | 27 min | 13.4 min |
+| comparator | 3 (3 corners) | 26 min | 8.7 min |
+| adc_soa | 3 (3 corners, run soa_N) | 18 min | 6.2 min |
+| int_step | 7 (3 corners and 4 own conditions) | 11 min | 1.7 min |
+| ota_gain, ota_loop, bias_start | 9 | 5 min | 1.2 min |
+| all | 72 | about 908 min | - |
 
-The whole `.ci/run` of run L took 191 minutes: 1,484 minutes of runs on
-eight cores cannot end before 186, so the order of the runs costs about
-four. Run F had taken 115.5 minutes, commit 0e07de6 passed CI in 6,053 s,
-and the commits after run I did not finish within CI's 7,200 s. The
-circuit costs what it did in run F: a 16-period copy of adc_static at tt
-from run F's commit and one from the present commit took 21,637 and 21,617
-accepted time points, and 459 and 449 s side by side. A converter period
-took about 27 s of one core in run L against about 17 s in run F, and the
-machine's speed moved by a half within hours on 27 Dec (doc/failures.rst
-1.18). The mismatch samples of adc_supply and adc_offset, which the
-specification fixes at 10 and 30, take about two thirds of the time.
-Against CI's 120-minute limit and its 30-minute aim the budget stays open
+The whole `.ci/run` of run M took 9,019 s (150 minutes), 45 of them spent
+by adc_soa at ss_cold waiting for a sequencer that never started
+(doc/failures.rst 1.20). Every other run had ended 116 minutes after the
+spec check began, and 908 minutes of runs on eight cores cannot end before
+114, so a whole run of the present tree on that machine would take about
+117 minutes, just inside CI's 120. It was not repeated after the fix of
+adc_soa, which run soa_N and tests/run.tcl cover. Run L, with the same
+decks, took 191 minutes and 1,484 minutes of runs: a converter period
+took about 27 s of one core there, against about 17 s in run M, so whether
+CI ends in time depends on the machine it gets. The circuit costs what it
+did in run F: a 16-period copy of adc_static at tt from run F's commit and
+one from the present commit took 21,637 and 21,617 accepted time points.
+The mismatch samples of adc_supply and adc_offset, which the specification
+fixes at 10 and 30, take about two thirds of the time. Against CI's
+120-minute limit and its 30-minute aim the budget stays open
 (signoff/pending, ci_time).
 
 Faster settings were tried and dropped (doc/failures.rst 1.15 and 1.18):
@@ -156,7 +171,7 @@ with a 1 ns largest step and chgtol = 1e-14 (all eight robustness runs at
 tt and ss_cold stopped), a step guard that keeps the step near 0.3 ns
 around each clock edge and allows 5 ns between (no fewer Newton
 iterations), and chgtol = 1e-14 alone (two of the first ten offset samples
-stopped). The decks are those of run L.
+stopped). The converter decks simulate as in runs L and M.
 
 ## 5 Records outside CI
 
