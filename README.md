@@ -98,9 +98,9 @@ cannot until the model, the logic flow and the drawn core exist.
 | `make layout-rules` | measures LU.b and wide-metal spacing on the drawn OTA (layout/README.md section 3) |
 
 `make demo` gave codes 63, 130 and 224 for -0.30, +0.01 and +0.45 V
-(ideal 63.50, 129.63 and 223.50, worst error 0.50 LSB) on 25 Dec 2026, on
-the circuit of run F (OTA extracted, the other cells from their schematics),
-in about 10 minutes of one core.
+(ideal 63.50, 129.63 and 223.50, worst error 0.50 LSB) on 27 Dec 2026, on
+a clean clone of commit 9ecffd5 (OTA extracted, the other cells from their
+schematics), in 8.7 minutes of one core.
 
 `make test` ends with a line `N passed, N failed`. A configuration counts as
 passed when signoff ends SIGNOFF PASS or SIGNOFF OPEN.
