@@ -372,6 +372,12 @@ order they were met.
    squares the clock generator's P1 delay), so no single cell accounts
    for the time; it is spread over the hundred or so kit-cell transitions
    that follow each clock edge, each resolved in steps of about 5 ps.
+   In run M the last runs to end were the two halves of adc_static_cm and
+   the three comparator runs, all started after the offset samples. A
+   0.1 ns largest step in the comparator bench, in place of its 0.05 ns,
+   took its tt and ss_cold runs from about 8.5 to 5.6 minutes with the
+   same decisions (none wrong), but ngspice stopped its ff_hot run at
+   5.50 us ('timestep too small' on node vdd), so the bench keeps its step.
 
 1.19 The power bench ran a sequencer that did not convert
    Cause: Yosys 0.69 writes keep second in the gate-level header of
